@@ -1,0 +1,48 @@
+Insera func: whole circuit with the sequencer, wake-up, driver pulses, hand-over both ways and shutdown
+.include $ROOT/spice/insera_reg.spice
+.include $ROOT/spice/insera_core.spice
+.include $ROOT/spice/insera_seq_cosim.spice
+.include $ROOT/spice/insera_ldo.spice
+.include $ROOT/benches/lib/fixture.spice
+
+xvin vin 0 bootstrap
+vdd18 vdd18 0 {vdd18}
+xref vref 0 reference
+xclk clk 0 clock
+
+* PINS
+* EN high at 1 us and low at 36 us. RANGE low at 10 us and high at 20 us.
+ven en_src 0 pwl(0 0 1u 0 1.002u {vdd18} 36u {vdd18} 36.002u 0)
+ren en_src en 1k
+vrange range_src 0 pwl(0 {vdd18} 10u {vdd18} 10.002u 0 20u 0 20.002u {vdd18})
+rrange range_src range 1k
+xdut vin 0 vout vref vdd18 en range clk pg insera_ldo
+cpg pg 0 10f
+
+* LOAD
+* 1 mA in the heavy range, 0.5 mA in the light range, and 10 mA from 12 ticks after RANGE rises.
+cl vout 0 2n
+il vout 0 pwl(0 1m 10u 1m 10.1u 0.5m 21.5u 0.5m 21.6u 10m)
+xdriver vout 0 driver_pulses t_start=5u
+
+.control
+set num_threads=1
+save v(vout) v(pg) v(en)
+tran 5n 40u
+meas tran v_heavy avg v(vout) from=7u to=9u
+meas tran v_light avg v(vout) from=16u to=18u
+meas tran v_full avg v(vout) from=30u to=34u
+let err_heavy = abs(v_heavy - 3.3) / 3.3 * 100
+let err_light = abs(v_light - 3.3) / 3.3 * 100
+let err_full = abs(v_full - 3.3) / 3.3 * 100
+echo "vout_err = $&err_heavy"
+echo "vout_err = $&err_light"
+echo "vout_err = $&err_full"
+meas tran t_pg when v(pg)=0.9 rise=1
+meas tran v_shdn find v(vout) at=39.9u
+meas tran pg_shdn find v(pg) at=39.9u
+meas tran pg_min min v(pg) from=6u to=35.9u
+let pg_dropped = pg_min lt 0.9
+echo "pg_dropped = $&pg_dropped"
+.endc
+.end
