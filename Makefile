@@ -9,7 +9,9 @@ XSCHEM_RC := xschem/xschemrc
 
 include rtl/rtl.mk
 
-.PHONY: all tools netlists rtl func test clean
+.PHONY: all tools netlists func unit signoff test clean
+
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
 all: netlists rtl func
 
@@ -29,6 +31,27 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+# WHOLE CIRCUIT AT TT
+func: netlists rtl
+	signoff sim signoff/insera.toml func --corner tt
+
+# OWN MEASUREMENT CODE
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# SIGN-OFF
+# Every configuration is run whole. SIGNOFF OPEN passes here, because its failures are all on the
+# pending list, which is printed; SIGNOFF FAIL and ERROR stop the build.
+signoff: netlists rtl
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "Open items (signoff/pending):"; grep -v '^\s*$$' signoff/pending; exit $$status
+
+test: tools unit seq_tb signoff
 
 clean:
 	rm -rf build

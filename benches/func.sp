@@ -22,7 +22,8 @@ cpg pg 0 10f
 * LOAD
 * 1 mA in the heavy range, 0.5 mA in the light range, and 10 mA from 12 ticks after RANGE rises.
 cl vout 0 2n
-il vout 0 pwl(0 1m 10u 1m 10.1u 0.5m 21.5u 0.5m 21.6u 10m)
+vload set 0 pwl(0 1 10u 1 10.1u 0.5 21.5u 0.5 21.6u 10)
+xload vout 0 set load_sink
 xdriver vout 0 driver_pulses t_start=5u
 
 .control

@@ -18,7 +18,8 @@ cpg pg 0 10f
 
 * LOAD
 cl vout 0 2n
-il vout 0 1m
+vload set 0 1
+xload vout 0 set load_sink
 .ic v(vout)=0
 
 .control

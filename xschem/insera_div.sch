@@ -11,19 +11,19 @@ C {opin.sym} -400 -280 0 0 {name=p3 lab=PGT}
 C {iopin.sym} -400 -250 0 0 {name=p4 lab=VSS}
 C {ipin.sym} -400 -220 0 0 {name=p5 lab=BIAS_EN}
 
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RT[66:0] W=1.41 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RT[66:0] W=0.35 L=10.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=VOUT,NT[65:0]}
 C {lab_pin.sym} 0 -170 0 1 {name=l2 lab=NT[65:0],PGT}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=VSS}
-T {67 units VOUT to PGT; 11.3 kOhm each, 1.25 MOhm in all, 2.65 uA} 40 -210 0 0 0.2 0.2 {}
+T {67 units VOUT to PGT; 11.3 kOhm each, 1.25 MOhm in all, 2.65 uA. Narrow units keep the string RC near 10 ns, so FB follows a 5 V/us wake-up ramp} 40 -210 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RM[2:0] W=1.41 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RM[2:0] W=0.35 L=10.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l4 lab=PGT,NM[1:0]}
 C {lab_pin.sym} 0 30 0 1 {name=l5 lab=NM[1:0],FB}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=VSS}
 T {3 units PGT to FB: PGT is 1.2 V at 93.0 % of 3.3 V} 40 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RB[39:0] W=1.41 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RB[39:0] W=0.35 L=10.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l7 lab=FB,NB[38:0]}
 C {lab_pin.sym} 0 230 0 1 {name=l8 lab=NB[38:0],DB}
 C {lab_pin.sym} -20 200 0 0 {name=l9 lab=VSS}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 350 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 380 0 1 {name=l13 lab=VSS}
 T {opens the divider in shutdown; about 0.2 kOhm, under 0.1 % of the bottom leg} 60 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CFF W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CFF W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l14 lab=FB}
 C {lab_pin.sym} 300 30 0 1 {name=l15 lab=VOUT}
-T {feed-forward, about 4/7 of the FB node capacitance, so the division stays flat past both crossovers} 340 -10 0 0 0.2 0.2 {}
+T {feed-forward, 60 fF: about 4/7 of the FB node capacitance with the amplifier input, so the division stays flat past both crossovers and through the wake-up ramp} 340 -10 0 0 0.2 0.2 {}

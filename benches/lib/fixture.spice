@@ -49,5 +49,12 @@ rclk src CLK 1k
 * GATE-DRIVER LOAD
 * 0.3 nC triangles 20 ns wide at 500 kHz, from t_start on.
 .subckt driver_pulses VOUT VSS t_start=5u
-ipulse VOUT VSS pulse(0 30m {t_start} 10n 10n 0 2u)
+ipulse VOUT VSS pulse(0 30m {t_start} 10n 10n 1p 2u)
 .ends driver_pulses
+
+* LOAD SINK
+* The driver's supply current, set by V(SET) in volts per mA. It fades out below 0.2 V like a real
+* sink, so an unpowered output is not pulled below VSS.
+.subckt load_sink VOUT VSS SET
+bsink VOUT VSS I = 1m * V(SET, VSS) * min(1, max(0, V(VOUT, VSS) / 0.2))
+.ends load_sink
