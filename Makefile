@@ -1,6 +1,7 @@
 # Insera build and checks
 
 SHELL := /bin/bash
+.DELETE_ON_ERROR:
 export TMPDIR ?= /tmp
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))

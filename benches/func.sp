@@ -29,7 +29,7 @@ xdriver vout 0 driver_pulses t_start=5u
 .control
 set num_threads=1
 save v(vout) v(pg) v(en)
-tran 5n 40u
+tran 20n 40u
 meas tran v_heavy avg v(vout) from=7u to=9u
 meas tran v_light avg v(vout) from=16u to=18u
 meas tran v_full avg v(vout) from=30u to=34u
