@@ -10,7 +10,7 @@ XSCHEM_RC := xschem/xschemrc
 
 include rtl/rtl.mk
 
-.PHONY: all tools netlists func unit signoff test clean
+.PHONY: all tools netlists func plots unit signoff test clean
 
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
@@ -36,6 +36,14 @@ build/xschem:
 # WHOLE CIRCUIT AT TT
 func: netlists rtl
 	signoff sim signoff/insera.toml func --corner tt
+
+# DATASHEET PLOTS
+# The PNG files in doc/ are made by doc/plots.py from these runs.
+plots: netlists rtl
+	signoff sim signoff/insera.toml wake --corner tt --samples 0 --out build/plots/wake
+	signoff sim signoff/insera.toml load_step --corner tt --samples 0 --out build/plots/load_step
+	signoff sim signoff/insera.toml loop_heavy --corner tt --samples 0 --out build/plots/loop_heavy
+	python3 doc/plots.py
 
 # OWN MEASUREMENT CODE
 unit:

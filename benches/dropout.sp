@@ -3,8 +3,8 @@ Insera dropout: input ramped slowly down at 10 mA until the output falls 1 % bel
 .include $ROOT/spice/insera_core.spice
 .include $ROOT/benches/lib/fixture.spice
 
-* INPUT RAMP, 2 mV/us
-vsrc src 0 pwl(0 {vdd} 20u {vdd} 420u {vdd - 0.8})
+* INPUT RAMP, 400 US DOWN TO 3 V
+vsrc src 0 pwl(0 {vdd} 20u {vdd} 420u 3.0)
 rsrc src vin 0.5
 cboot vin 0 100n
 vdd18 vdd18 0 {vdd18}

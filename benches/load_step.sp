@@ -26,5 +26,6 @@ let undershoot = (v_before - v_low) * 1e3
 let overshoot = (v_high - v_heavy) * 1e3
 echo "undershoot = $&undershoot"
 echo "overshoot = $&overshoot"
+wrdata wave.txt v(vout)
 .endc
 .end

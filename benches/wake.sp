@@ -24,7 +24,7 @@ xload vout 0 set load_sink
 
 .control
 set num_threads=1
-save v(vout) v(en)
+save v(vout) v(en) v(pg)
 tran 5n 12u
 meas tran t_en when v(en)=0.9 rise=1
 meas tran v_final avg v(vout) from=10u to=12u
@@ -32,5 +32,6 @@ let outside = abs(v(vout) - v_final) gt 0.02 * v_final
 meas tran t_settled when outside=0.5 fall=last
 let t_wake = (t_settled - t_en) * 1e6
 echo "t_wake = $&t_wake"
+wrdata wave.txt v(vout) v(en) v(pg)
 .endc
 .end

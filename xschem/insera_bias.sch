@@ -529,7 +529,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 570 0 1 {name=l201 lab=ITAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l202 lab=ISNS}
-C {lab_pin.sym} 20 630 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 20 630 0 1 {name=l203 lab=STS}
 C {lab_pin.sym} 20 600 0 1 {name=l204 lab=VSS}
 T {ISNS / 8} 40 540 0 0 0.2 0.2 {}
 
@@ -738,3 +738,13 @@ C {capa.sym} 3840 200 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 3840 170 0 1 {name=l283 lab=ISP}
 C {lab_pin.sym} 3840 230 0 1 {name=l284 lab=VSS}
 T {estimated wire load} 3880 140 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 900 0 0 {name=MSTS W=20 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -280 870 0 1 {name=l901 lab=STS}
+C {lab_pin.sym} -320 900 0 0 {name=l902 lab=BOOST_B}
+C {lab_pin.sym} -280 930 0 1 {name=l903 lab=VSS}
+C {lab_pin.sym} -280 900 0 1 {name=l904 lab=VSS}
+T {The tail's load part is cut during boost. The inrush reaches the sense fingers, and a tail that followed it would speed up the very ramp that draws it.} -360 960 0 0 0.2 0.2 {}

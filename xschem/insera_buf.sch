@@ -76,3 +76,13 @@ C {capa.sym} 900 100 0 0 {name=CW1 value=10f m=1}
 C {lab_pin.sym} 900 70 0 1 {name=l25 lab=DRV}
 C {lab_pin.sym} 900 130 0 1 {name=l26 lab=VSS}
 T {estimated wire load} 880 160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MOP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -130 0 1 {name=l27 lab=VIN}
+C {lab_pin.sym} -20 -100 0 0 {name=l28 lab=GATE_EN}
+C {lab_pin.sym} 20 -100 0 1 {name=l29 lab=VIN}
+C {lab_pin.sym} 20 -70 0 1 {name=l30 lab=OUT}
+T {Holds the amplifier output at VIN until GATE_EN rises. The ramp then starts from a pass device that is off, and the amplifier takes it into its Cc-limited slew instead of releasing a gate already pulled to the rail.} -200 -40 0 0 0.2 0.2 {}
