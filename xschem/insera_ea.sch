@@ -53,7 +53,7 @@ C {lab_pin.sym} 580 -150 0 0 {name=l14 lab=VREF}
 C {lab_pin.sym} 620 -150 0 1 {name=l15 lab=VIN}
 C {lab_pin.sym} 620 -120 0 1 {name=l16 lab=CX}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MSD W=40 L=5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MSD W=80 L=10 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -61,9 +61,9 @@ C {lab_pin.sym} 20 170 0 1 {name=l17 lab=ISINK}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=ISINK}
 C {lab_pin.sym} 20 200 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 230 0 1 {name=l20 lab=VSS}
-T {sink mirror 1:1; 200 um2 each so sink mismatch stays near 0.6 %; Vov 0.25 V at 30 uA} -60 260 0 0 0.2 0.2 {}
+T {sink mirror 1:1; 800 um2 each. In the light range the sinks carry three times half the tail, so their mismatch reaches the input multiplied by that ratio; Vov 0.25 V at 30 uA} -60 260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 200 0 0 {name=MSA W=40 L=5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 200 0 0 {name=MSA W=80 L=10 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 180 200 0 0 {name=l22 lab=ISINK}
 C {lab_pin.sym} 220 200 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 230 0 1 {name=l24 lab=VSS}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MSB W=40 L=5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MSB W=80 L=10 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l37 lab=VIN}
 C {lab_pin.sym} 780 -300 0 0 {name=l38 lab=XA}
 C {lab_pin.sym} 820 -300 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 820 -270 0 1 {name=l40 lab=XA}
-T {load mirror, L=4 for output resistance and matching} 740 -370 0 0 0.2 0.2 {}
+T {load mirror, L=4 for output resistance and matching. Larger units put a pole at XA near the heavy-range crossover} 740 -370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MPB W=20 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,74 @@
+# Insera
+
+Insera is a 3.3 V linear regulator IP for the floating high-side supply of a half-bridge gate
+driver, on SKY130 with its 5 V (g5v0d10v5) devices. It runs from the bootstrap capacitor (VIN,
+3.8 to 5.5 V above the switch node) and feeds the high-side driver and its 2 nF of decoupling. It
+sleeps at leakage level and wakes to a regulated output in about 1.5 us, in a light range (to
+1 mA) or a heavy range (to 10 mA).
+
+A PMOS-input folded-cascode error amplifier drives a segmented PMOS pass device through a PMOS
+source follower. The loop is compensated by indirect feedback: Cc runs from VOUT to the source of
+the output-side NMOS cascode, so the right-half-plane zero of Miller compensation never appears.
+The amplifier and follower currents follow the load through sense fingers on the pass segments,
+and the capacitor at the amplifier output is switched with the range, so the loop keeps its margin
+over a thousandfold load span. A sequencer in the 1.8 V domain, clocked at 8 MHz, wakes the
+regulator and hands it between the ranges.
+
+```
+        1.8 V control domain                  |                  VIN domain (3.8 to 5.5 V)
+ EN ----+                                     |
+ RANGE -+--> insera_seq (SystemVerilog) --> insera_lsup x10 --> bias_en boost range_hi gate_en
+ CLK ---+          ^                          |                 seg_en[4:0] preload
+ PG <--------------+<-------- insera_lsdn <---+---- insera_pgcomp <-- PGT
+                                              |  insera_bias --> insera_ea --> insera_buf --> PGATE
+                                      VREF ---+--> ea(-)            ^ CX <-- insera_cc <-- VOUT
+                                              |     FB <------------ insera_div <-------- VOUT
+                                              |  PGATE --> insera_pass --> VOUT (2 nF, load)
+```
+
+## Results
+
+Every figure below is from the schematic (xschem leaf cells with estimated wire loads, SPICE
+above them), simulated in ngspice 45 by `signoff sim signoff/insera.toml BENCH --corner C` with
+the kit's models. No block is drawn or extracted yet, so no figure is from a layout. The worst of
+tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff, 5.5 V, 125 C) is given where the row applies at
+every corner.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.266 to 3.292 V | reg_light, all corners |
+| vout_heavy (0.5 to 10 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.276 to 3.292 V | reg_heavy, all corners |
+| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 51.2 deg | loop_light, tt, 100 uA |
+| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 82.8 deg | loop_heavy, ss_cold, 10 mA |
+| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 218 mV | load_step, ff_hot |
+| wakeup (heavy, 1 mA) | at most 3.0 us | 2.07 us | wake, ss_cold |
+| dropout (10 mA) | at most 350 mV | 119 mV | dropout, ss_cold |
+| ignd_light (no load) | at most 40 uA | 13.5 uA | iq, tt |
+| ignd_heavy (0.5 mA) | at most 150 uA | 118 uA | iq, tt |
+| ishdn | at most 2 uA | 0.20 uA | shdn, ff_hot |
+| bias_startup | at most 1.0 us | 0.47 us | start, ss_cold |
+| function_typical, function | at most 3 % | 0.79 % | func, ff_hot |
+| line_step (stretch) | at most 60 mV | 37.2 mV | line, ss_cold |
+| psrr_100k (stretch) | at least 30 dB | 24.9 dB (missed) | psrr, ss_cold |
+
+The mismatch rows, the real-number model, the sequencer's self-checking bench and its OpenROAD
+flow, the layouts and the planted faults are not built yet, and stand in `signoff/pending` with
+every row that is not met. `make test` prints that list.
+
+## Use
+
+The checks need ngspice 45, xschem, Icarus Verilog, Python 3, GNU make and the sky130A kit under
+`$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
+
+    make          # netlists, the sequencer image, and the whole circuit at tt
+    make test     # unit tests, the sequencer's directed test, and signoff run on every configuration
+
+`make plots` reruns three benches at tt and redraws the datasheet's plots.
+
+## Documents
+
+- `doc/datasheet.md`: pins, operation, characteristics and plots.
+- `doc/design_review.rst`: the faults that the plan's reviews found, their fixes and the rows that cover them.
+- `doc/design_notes.md`: the failures met while designing, with cause and fix.

@@ -1,0 +1,103 @@
+# Insera datasheet
+
+Insera is a 3.3 V linear regulator for the floating high-side supply of a half-bridge gate driver.
+It runs from the bootstrap capacitor, between VIN and the switch node VSS, and supplies the
+high-side driver and its 2 nF of decoupling. In shutdown it draws leakage only and holds its
+output at VSS. When EN rises it reaches a regulated output in about 1.5 us in either load range,
+so the driver is ready before its first edge.
+
+The pass device is a g5v0d10v5 PMOS of 2000 um at L 0.5 um in five binary-weighted segments
+(125, 125, 250, 500 and 1000 um). The light range uses the first segment and lower amplifier
+currents. The heavy range uses all five. An error amplifier (PMOS-input folded cascode) drives the
+pass gate through a PMOS source follower, and the loop is compensated by indirect feedback into the
+source of the output-side cascode. The amplifier and follower currents follow the load.
+
+All figures here are from the schematic, simulated by `signoff sim signoff/insera.toml BENCH
+--corner C` (ngspice 45, sky130A models). No layout is drawn yet.
+
+## Pins
+
+| Pin | Domain | Function |
+|---|---|---|
+| VIN | supply | bootstrap supply, 3.8 to 5.5 V above VSS |
+| VSS | ground | switch node |
+| VOUT | output | 3.3 V, 2 nF external |
+| VREF | input | 1.2 V reference from the chip |
+| VDD18 | supply | 1.8 V control supply |
+| EN | 1.8 V input | high wakes the regulator, low shuts it down at once |
+| RANGE | 1.8 V input | low for the light range (to 1 mA), high for the heavy range (to 10 mA) |
+| CLK | 1.8 V input | 8 MHz sequencer clock |
+| PG | 1.8 V output | power good: low until wake-up is done, deglitched over 8 clocks |
+
+## Operation
+
+One clock tick is 125 ns. Wake-up always runs in the heavy configuration, and the light range is
+then reached by the ordinary hand-over.
+
+| Step | Ticks | Action |
+|---|---|---|
+| Bias | 5 from EN | the bias starts with EN itself, then boost and range_hi rise |
+| Ramp | 1 | the pass gate is released and the first segment joins, with a 0.5 mA preload on VOUT |
+| Segments | 4 | the other four segments join, one a tick |
+| Boost | until the comparator trips, then 2 more (24 at most) | the amplifier tail and follower run at their boosted currents |
+| Settle | 4 | boost falls |
+| On | | PG follows the comparator, and a light RANGE starts the hand-over |
+
+- The amplifier output is held at VIN until the pass gate is released. The output then ramps under
+  the amplifier's control at about 5 to 10 V/us instead of jumping with a gate already at its rail.
+- Hand-over to light removes segments four to one, a tick each, then lowers range_hi. Hand-over to
+  heavy raises range_hi, waits 2 ticks and adds segments one to four, a tick each. The 0.5 mA
+  preload is on during every hand-over, so the heavy loop never runs at a very light load.
+- PG falls only after the comparator has stayed low for 8 ticks, so a gate-driver pulse does not
+  clear it. The comparator trips at 93 % of the output and rises again near 95 %.
+- EN low resets the sequencer at once, ties the pass gate to VIN, opens the divider and pulls VOUT
+  to VSS through about 100 kOhm.
+
+### Load rules
+
+- In the light range the load must stay within 1 mA.
+- After RANGE rises the load must stay within 1 mA for 12 ticks (1.5 us). The hand-over normally
+  ends 8 ticks after the pin, and 10 ticks after the synchronized RANGE at the latest, when it waits
+  for a hand-over to light to finish.
+- Before RANGE falls the load must already be within 1 mA.
+
+## Characteristics
+
+Worst figure over tt (5.0 V, 27 C), ss_cold (ss, 3.8 V, -40 C, high R and C) and ff_hot (ff, 5.5 V,
+125 C, low R and C) unless a corner is named. Load capacitance 2 nF.
+
+| Parameter | Conditions | Figure | Limit | Bench |
+|---|---|---|---|---|
+| Output voltage | light, 10 uA to 1 mA, VIN 3.8 and 5.5 V | 3.263 to 3.292 V | 3.201 to 3.399 V | reg_light |
+| Output voltage | heavy, 0.5 to 10 mA, VIN 3.8 and 5.5 V | 3.276 to 3.292 V | 3.201 to 3.399 V | reg_heavy |
+| Phase margin | light, 10 uA, 100 uA, 1 mA | 56.8 deg | at least 45 deg | loop_light |
+| Phase margin | heavy, 0.5, 3, 10 mA | 77.2 deg | at least 45 deg | loop_heavy |
+| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 218 mV | at most 450 mV | load_step |
+| Wake-up time | EN to within 2 %, heavy, 1 mA | 2.07 us | at most 3.0 us | wake |
+| Wake-up time | EN to within 2 %, light, 10 uA | 2.18 us | | wake_light |
+| Dropout | 10 mA, output 1 % low, ss_cold | 119 mV | at most 350 mV | dropout |
+| Ground current | light, no load, tt | 13.5 uA | at most 40 uA | iq |
+| Ground current | heavy, 0.5 mA, tt | 118 uA | at most 150 uA | iq |
+| Shutdown current | ff_hot | 0.20 uA | at most 2 uA | shdn |
+| Output in shutdown | unloaded, ff_hot | 15 mV | | shdn |
+| Bias start-up | to 90 % of its current | 0.47 us | at most 1.0 us | start |
+| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 37.2 mV | at most 60 mV (stretch) | line |
+| PSRR | 100 kHz, heavy, 3 mA | 24.9 dB | at least 30 dB (stretch, missed) | psrr |
+
+## Plots
+
+These PNG files are made by `doc/plots.py` from the runs of `make plots`.
+
+![Wake-up](wake_tt.png)
+
+![Load step](load_step_tt.png)
+
+![Loop gain](loop_heavy_tt.png)
+
+## Limits of this release
+
+- The output sits 10 to 35 mV below 3.3 V at every corner, from the drain-voltage difference of the
+  amplifier's load mirror.
+- In the heavy configuration at 10 uA the loop margin is 29 to 40 deg. The heavy range is specified
+  from 0.5 mA, and the preload covers the wake-up and hand-overs.
+- PSRR at 100 kHz (a stretch goal) is 25 to 30 dB.
