@@ -14,7 +14,8 @@ def read_loop(path):
     """Rows of (frequency, gain in dB, phase in degrees) from wrdata's columns f, dB, f, deg."""
     rows = []
     try:
-        lines = open(path).read().split("\n")
+        with open(path) as handle:
+            lines = handle.read().split("\n")
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
     for number, line in enumerate(lines, 1):

@@ -15,14 +15,33 @@ runs of the schematic at the corner named.
   and lagged further. The body is now at VIN. Wake-up at tt fell from 3.7 us to 1.3 us.
 - **Slew runaway through the load-tracking tail.** During the ramp the inrush current reaches the
   sense fingers, the tail grows with it, and the ramp rate I_tail/Cc rises with the inrush that it
-  causes. The ramp ran at about 10 V/us instead of 5 V/us.
+  causes. The ramp ran at about 10 V/us instead of 5 V/us. The tail's load part is now cut while
+  BOOST is high.
+- **Wake-up from a gate already at the rail.** During the bias step the loop is open and the
+  amplifier output falls to its lower rail. When GATE_EN released the pass gate, the follower
+  pulled it to about 1.8 V and the first segment drove the output at 14 V/us, past the loop's
+  reach: 3.72 V peak and 2.44 us at ff_hot. The amplifier output is now held at VIN until GATE_EN
+  rises, so the ramp starts from an off pass device under the amplifier's Cc-limited slew. Wake-up
+  at ff_hot fell to 1.29 us with a 3.39 V peak.
 - **Cascoded load mirror tried.** A wide-swing PMOS cascode on the amplifier load removed most of
   the systematic offset at light load, but the heavy-range margin at 10 mA fell from 83 deg to
   17 deg (a pole at the cascode source with the fixed VCASP at high current). The simple mirror was
   kept. The output sits 15 to 35 mV below 3.3 V at tt from the mirror's drain-voltage difference.
+- **Output spread under mismatch, light range.** In the light range each folding sink carries
+  0.6 uA and the load mirror 0.5 uA against 0.1 uA in each input device, all in weak inversion, so
+  the threshold mismatch of the sinks reaches the input multiplied by about 6, and that of the load
+  mirror by about 5. Three attempts were run at tt with 30 fixed-seed samples at 100 uA (row
+  vout_light_mismatch, mean - 3 sigma against 3.201 V):
+  1. sinks W 40 L 5, load W 20 L 4: 3.183 V (sigma 30.6 mV);
+  2. sinks W 80 L 10, load W 40 L 8: 3.221 V (sigma 17 mV), but the load's gate capacitance put a
+     pole at XA near the heavy-range crossover and the margin at ff_hot fell to 12.7 deg, so it was
+     not kept;
+  3. sinks W 80 L 10, load W 20 L 4: 3.193 V (sigma 27.6 mV), kept.
+  The heavy range meets its row (3.228 V). The row stays open. The ways left are a larger light
+  tail (which costs light-range margin) and a load mirror whose cascode bias follows the load.
 - **Heavy range at 10 uA.** At 10 uA in the heavy configuration the outer crossover (tail of 1 uA)
   lies above the inner one (gm of the pass device about 0.25 mS with C1 of 1 pF), and the margin
-  is 23 to 29 deg. The heavy range is specified from 0.5 mA. The sequencer switches a 0.5 mA
+  is 29 to 40 deg over the corners. The heavy range is specified from 0.5 mA. The sequencer switches a 0.5 mA
   preload on during wake-up and hand-overs, the only times the heavy loop can meet a light load.
   The static row stays a listed miss.
 - **Pull-down out of the model range.** The first VOUT pull-down used L 40 um, beyond the largest
@@ -39,3 +58,36 @@ runs of the schematic at the corner named.
   (mismatched input counts), so each wake-up case has its own deck.
 - **Stale netlists.** xschem exits with status 10 and a partial netlist when a cell's symbol lacks a
   pin of its schematic. make now deletes the target on error.
+
+## Bias generator
+
+- **Range switching disturbed the core.** Source-switched output fingers on the core's own gate
+  lines kicked VBN by 70 to 150 mV and the core took about 150 ns to recover. The outputs now hang
+  on separate distribution lines (VBN2, VBP2), and fingers that are off are tied to VBN2 through
+  weak L 20 um devices so that they leave no subthreshold tail.
+- **Slow kick on a fast VIN ramp.** At ss_cold the start-up latch waited 1.3 us on a fast VIN ramp.
+  MIM capacitors from VIN to SX and from SQ to VSS set the latch's state during the ramp.
+- **Start-up at ss_cold.** VBN2 slewing on its own diode took t_bias to 0.63 us. A second kick device
+  and a VCASN precharge, both gated by the latch, bring it to 0.47 us.
+- **Base currents over the corners.** The beta multiplier's current spreads from 0.72 (ss_cold) to
+  1.55 (ff_hot) times its tt value, against a plan of about 25 %. The loop and ground-current rows
+  hold with that spread, and ignd_heavy, judged at tt only, reads 188 uA at ff_hot.
+
+## Comparator and level shifters
+
+- **Comparator with its bias off.** A sense node held only by leakage settled mid-rail and its
+  inverter drew 20 uA. A series pull-down gated by VREF now holds the second stage low.
+- **Offset.** With a 40 um2 pair the sigma was 3.0 mV. The pair is 100 um2 each with larger mirror
+  units, for 1.7 mV at tt.
+- **Chatter.** The pair's drain followed the first stage's swing and kicked 12 mV into PGT through
+  450 kOhm. Cascodes with their gates at VSS and a clamp on the first stage stop it.
+- **Down shifter leakage.** A thin-oxide PMOS on VDD18 leaked 206 nA at ff_hot. Both inverters are
+  thick-oxide now.
+
+## Sequencer co-simulation
+
+- **Clock counted twice.** The adc_bridge gives X between its thresholds, and Verilog counts both
+  0 to X and X to 1 as rising edges, so the steps ran at half their tick counts. The wrapper keeps
+  the last known level of each input.
+- **Registers unknown before the first clock.** An EN that starts at 0 gives no reset edge. The
+  wrapper's inputs start at X, so the first 0 on EN is a reset edge.
