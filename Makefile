@@ -42,7 +42,7 @@ func: netlists rtl
 plots: netlists rtl
 	signoff sim signoff/insera.toml wake --corner tt --samples 0 --out build/plots/wake
 	signoff sim signoff/insera.toml load_step --corner tt --samples 0 --out build/plots/load_step
-	signoff sim signoff/insera.toml loop_heavy --corner tt --samples 0 --out build/plots/loop_heavy
+	signoff sim signoff/insera.toml loop_heavy --corner tt --samples 0 --at iload=5e-4,3e-3,1e-2 --out build/plots/loop_heavy
 	python3 doc/plots.py
 
 # OWN MEASUREMENT CODE

@@ -27,12 +27,12 @@ il vout 0 {iload}
 
 .control
 set num_threads=1
-ac dec 40 100 1g
+ac dec 40 0.1 1g
 let v_drv_1 = v(drv)
 let i_probe_1 = i(vprobe)
 alter vprobe acmag = 0
 alter iprobe acmag = 1
-ac dec 40 100 1g
+ac dec 40 0.1 1g
 let v_drv_2 = v(drv)
 let i_probe_2 = i(vprobe)
 let loop = -1 / (1 - 1 / (2 * (ac1.i_probe_1 * v_drv_2 - ac1.v_drv_1 * i_probe_2) + ac1.v_drv_1 + i_probe_2))

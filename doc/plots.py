@@ -51,7 +51,7 @@ def loop():
         freq, (magnitude, degrees) = columns(RUNS / f"loop_heavy/spec/loop_heavy/tt_iload_{load}/loop.txt", 2)
         gain.semilogx(freq, magnitude, label=label)
         phase.semilogx(freq, degrees, label=label)
-    gain.set(ylabel="loop gain (dB)", title="Loop gain, heavy range, 2 nF, tt (schematic)", ylim=(-40, 80))
+    gain.set(ylabel="loop gain (dB)", title="Loop gain, heavy range, 2 nF, tt (schematic)", ylim=(-40, 110))
     phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)", ylim=(-270, 45))
     for axis in (gain, phase):
         axis.grid(True, which="both", alpha=0.3)

@@ -4,7 +4,7 @@
 .subckt insera_reg VIN VSS VOUT VREF DRV PGATE PGT ICMP BIAS_EN BOOST RANGE_HI GATE_EN
 + SEG0 SEG1 SEG2 SEG3 SEG4 PRELOAD
 xbias VIN VSS BIAS_EN RANGE_HI BOOST ISNS ITAIL ISINK IFOL ICMP VCASN VCASP insera_bias
-xea VIN VSS FB VREF EAOUT CX ITAIL ISINK VCASN insera_ea
+xea VIN VSS FB VREF EAOUT CX ITAIL ISINK VCASN VCASP insera_ea
 xcc VOUT CX insera_cc
 xbuf VIN VSS EAOUT DRV IFOL GATE_EN RANGE_HI insera_buf
 xpass VIN VSS PGATE VOUT ISNS GATE_EN SEG0 SEG1 SEG2 SEG3 SEG4 PRELOAD insera_pass

@@ -334,7 +334,7 @@ C {lab_pin.sym} 4080 -870 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 4080 -900 0 1 {name=l126 lab=VSS}
 T {shutdown clamp} 4100 -960 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 -700 0 0 {name=MCP W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 -700 0 0 {name=MCP W=16 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -342,9 +342,9 @@ C {lab_pin.sym} 3420 -730 0 1 {name=l127 lab=VCASP}
 C {lab_pin.sym} 3380 -700 0 0 {name=l128 lab=VBN2}
 C {lab_pin.sym} 3420 -670 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 3420 -700 0 1 {name=l130 lab=VSS}
-T {0.5 uA} 3440 -760 0 0 0.2 0.2 {}
+T {2 uA, so VCASP settles in 0.3 us, before the pass gate is released} 3440 -760 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3620 -700 0 0 {name=MCPD W=1 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3620 -700 0 0 {name=MCPD W=4 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -352,12 +352,12 @@ C {lab_pin.sym} 3640 -670 0 1 {name=l131 lab=VCASP}
 C {lab_pin.sym} 3600 -700 0 0 {name=l132 lab=VCASP}
 C {lab_pin.sym} 3640 -730 0 1 {name=l133 lab=VIN}
 C {lab_pin.sym} 3640 -700 0 1 {name=l134 lab=VIN}
-T {long diode: VT plus about 0.4 V} 3660 -760 0 0 0.2 0.2 {}
+T {long diode: VT plus about 0.75 V, so the load mirror under the cascodes keeps 0.6 V at 25 uA} 3660 -760 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3840 -700 0 0 {name=CCP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3840 -700 0 0 {name=CCP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 3840 -730 0 1 {name=l135 lab=VCASP}
 C {lab_pin.sym} 3840 -670 0 1 {name=l136 lab=VIN}
-T {0.5 pF} 3880 -760 0 0 0.2 0.2 {}
+T {0.1 pF} 3880 -760 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4060 -700 0 0 {name=MCPS W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

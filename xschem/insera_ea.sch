@@ -14,6 +14,7 @@ C {iopin.sym} -400 -290 0 0 {name=p6 lab=CX}
 C {iopin.sym} -400 -260 0 0 {name=p7 lab=ITAIL}
 C {iopin.sym} -400 -230 0 0 {name=p8 lab=ISINK}
 C {ipin.sym} -400 -200 0 0 {name=p9 lab=VCASN}
+C {ipin.sym} -400 -170 0 0 {name=p10 lab=VCASP}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MTD W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,24 +101,24 @@ C {lab_pin.sym} 380 60 0 0 {name=l34 lab=VCASN}
 C {lab_pin.sym} 420 60 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 420 90 0 1 {name=l36 lab=CX}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MPA W=20 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MPA W=40 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -330 0 1 {name=l37 lab=VIN}
 C {lab_pin.sym} 780 -300 0 0 {name=l38 lab=XA}
 C {lab_pin.sym} 820 -300 0 1 {name=l39 lab=VIN}
-C {lab_pin.sym} 820 -270 0 1 {name=l40 lab=XA}
-T {load mirror, L=4 for output resistance and matching. Larger units put a pole at XA near the heavy-range crossover} 740 -370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -270 0 1 {name=l40 lab=YA}
+T {wide-swing cascoded load mirror; the cascodes hold both mirror drains near VCASP + Vsg, which removes the systematic offset of a simple mirror. Larger units put a pole at XA near the heavy-range crossover} 740 -370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MPB W=20 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MPB W=40 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -330 0 1 {name=l41 lab=VIN}
 C {lab_pin.sym} 980 -300 0 0 {name=l42 lab=XA}
 C {lab_pin.sym} 1020 -300 0 1 {name=l43 lab=VIN}
-C {lab_pin.sym} 1020 -270 0 1 {name=l44 lab=OUT}
+C {lab_pin.sym} 1020 -270 0 1 {name=l44 lab=YB}
 
 C {capa.sym} 800 100 0 0 {name=CW1 value=5f m=1}
 C {lab_pin.sym} 800 70 0 1 {name=l45 lab=OUT}
@@ -129,3 +130,22 @@ C {capa.sym} 1000 100 0 0 {name=CW3 value=3f m=1}
 C {lab_pin.sym} 1000 70 0 1 {name=l49 lab=TAIL}
 C {lab_pin.sym} 1000 130 0 1 {name=l50 lab=VSS}
 T {estimated wire loads} 780 160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -150 0 0 {name=MPCA W=40 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 -180 0 1 {name=l51 lab=YA}
+C {lab_pin.sym} 780 -150 0 0 {name=l52 lab=VCASP}
+C {lab_pin.sym} 820 -150 0 1 {name=l53 lab=VIN}
+C {lab_pin.sym} 820 -120 0 1 {name=l54 lab=XA}
+T {load cascodes, wide for a small Vsg} 740 -100 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -150 0 0 {name=MPCB W=40 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -180 0 1 {name=l55 lab=YB}
+C {lab_pin.sym} 980 -150 0 0 {name=l56 lab=VCASP}
+C {lab_pin.sym} 1020 -150 0 1 {name=l57 lab=VIN}
+C {lab_pin.sym} 1020 -120 0 1 {name=l58 lab=OUT}

@@ -35,5 +35,8 @@ T {ISINK} 65 -46 0 1 0.2 0.2 {}
 L 4 -90 -20 -70 -20 {}
 B 5 -92.5 -22.5 -87.5 -17.5 {name=VCASN dir=in}
 T {VCASN} -65 -26 0 0 0.2 0.2 {}
+L 4 90 -20 70 -20 {}
+B 5 87.5 -22.5 92.5 -17.5 {name=VCASP dir=in}
+T {VCASP} 65 -26 0 1 0.2 0.2 {}
 T {@symname} -60 -150 0 0 0.25 0.25 {}
 T {@name} -60 125 0 0 0.2 0.2 {}

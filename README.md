@@ -3,7 +3,7 @@
 Insera is a 3.3 V linear regulator IP for the floating high-side supply of a half-bridge gate
 driver, on SKY130 with its 5 V (g5v0d10v5) devices. It runs from the bootstrap capacitor (VIN,
 3.8 to 5.5 V above the switch node) and feeds the high-side driver and its 2 nF of decoupling. It
-sleeps at leakage level and wakes to a regulated output in about 1.5 us, in a light range (to
+sleeps at leakage level and wakes to a regulated output in 1.3 to 2.3 us, in a light range (to
 1 mA) or a heavy range (to 10 mA).
 
 A PMOS-input folded-cascode error amplifier drives a segmented PMOS pass device through a PMOS
@@ -36,24 +36,26 @@ every corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.266 to 3.292 V | reg_light, all corners |
-| vout_heavy (0.5 to 10 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.276 to 3.292 V | reg_heavy, all corners |
-| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 51.2 deg | loop_light, tt, 100 uA |
-| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 82.8 deg | loop_heavy, ss_cold, 10 mA |
-| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 218 mV | load_step, ff_hot |
-| wakeup (heavy, 1 mA) | at most 3.0 us | 2.07 us | wake, ss_cold |
-| dropout (10 mA) | at most 350 mV | 119 mV | dropout, ss_cold |
-| ignd_light (no load) | at most 40 uA | 13.5 uA | iq, tt |
-| ignd_heavy (0.5 mA) | at most 150 uA | 118 uA | iq, tt |
-| ishdn | at most 2 uA | 0.20 uA | shdn, ff_hot |
-| bias_startup | at most 1.0 us | 0.47 us | start, ss_cold |
-| function_typical, function | at most 3 % | 0.79 % | func, ff_hot |
-| line_step (stretch) | at most 60 mV | 37.2 mV | line, ss_cold |
+| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.283 to 3.299 V | reg_light, all corners |
+| vout_heavy (0.5 to 10 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.283 to 3.299 V | reg_heavy, all corners |
+| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.220 to 3.364 V | reg_light, tt, mean +-3 sigma |
+| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.239 to 3.346 V | reg_heavy, tt, mean +-3 sigma |
+| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 61.1 deg | loop_light, tt, 100 uA |
+| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 76.7 deg | loop_heavy, ss_cold, 10 mA |
+| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 211 mV | load_step, ff_hot |
+| wakeup (heavy, 1 mA) | at most 3.0 us | 2.29 us | wake, ss_cold |
+| dropout (10 mA) | at most 350 mV | 129 mV | dropout, ss_cold |
+| ignd_light (no load) | at most 40 uA | 15.0 uA | iq, tt |
+| ignd_heavy (0.5 mA) | at most 150 uA | 120 uA | iq, tt |
+| ishdn | at most 2 uA | 0.19 uA | shdn, ff_hot |
+| bias_startup | at most 1.0 us | 0.48 us | start, ss_cold |
+| function_typical, function | at most 3 % | 0.46 % | func, ff_hot |
+| line_step (stretch) | at most 60 mV | 38.6 mV | line, tt |
 | psrr_100k (stretch) | at least 30 dB | 24.9 dB (missed) | psrr, ss_cold |
 
-The mismatch rows, the real-number model, the sequencer's self-checking bench and its OpenROAD
-flow, the layouts and the planted faults are not built yet, and stand in `signoff/pending` with
-every row that is not met. `make test` prints that list.
+The real-number model, the sequencer's self-checking bench and its OpenROAD flow, the layouts and
+the planted faults are not built yet. They stand in `signoff/pending` with every row that is not
+met (two rows of the design review's own, and the stretch PSRR). `make test` prints that list.
 
 ## Use
 

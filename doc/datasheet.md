@@ -3,7 +3,7 @@
 Insera is a 3.3 V linear regulator for the floating high-side supply of a half-bridge gate driver.
 It runs from the bootstrap capacitor, between VIN and the switch node VSS, and supplies the
 high-side driver and its 2 nF of decoupling. In shutdown it draws leakage only and holds its
-output at VSS. When EN rises it reaches a regulated output in about 1.5 us in either load range,
+output at VSS. When EN rises it reaches a regulated output in 1.3 to 2.3 us in either load range,
 so the driver is ready before its first edge.
 
 The pass device is a g5v0d10v5 PMOS of 2000 um at L 0.5 um in five binary-weighted segments
@@ -44,7 +44,8 @@ then reached by the ordinary hand-over.
 | On | | PG follows the comparator, and a light RANGE starts the hand-over |
 
 - The amplifier output is held at VIN until the pass gate is released. The output then ramps under
-  the amplifier's control at about 5 to 10 V/us instead of jumping with a gate already at its rail.
+  the amplifier's control at about 5 V/us (Cc with the boosted tail) instead of jumping with a
+  gate already at its rail.
 - Hand-over to light removes segments four to one, a tick each, then lowers range_hi. Hand-over to
   heavy raises range_hi, waits 2 ticks and adds segments one to four, a tick each. The 0.5 mA
   preload is on during every hand-over, so the heavy loop never runs at a very light load.
@@ -68,20 +69,23 @@ Worst figure over tt (5.0 V, 27 C), ss_cold (ss, 3.8 V, -40 C, high R and C) and
 
 | Parameter | Conditions | Figure | Limit | Bench |
 |---|---|---|---|---|
-| Output voltage | light, 10 uA to 1 mA, VIN 3.8 and 5.5 V | 3.263 to 3.292 V | 3.201 to 3.399 V | reg_light |
-| Output voltage | heavy, 0.5 to 10 mA, VIN 3.8 and 5.5 V | 3.276 to 3.292 V | 3.201 to 3.399 V | reg_heavy |
-| Phase margin | light, 10 uA, 100 uA, 1 mA | 56.8 deg | at least 45 deg | loop_light |
-| Phase margin | heavy, 0.5, 3, 10 mA | 77.2 deg | at least 45 deg | loop_heavy |
-| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 218 mV | at most 450 mV | load_step |
-| Wake-up time | EN to within 2 %, heavy, 1 mA | 2.07 us | at most 3.0 us | wake |
-| Wake-up time | EN to within 2 %, light, 10 uA | 2.18 us | | wake_light |
-| Dropout | 10 mA, output 1 % low, ss_cold | 119 mV | at most 350 mV | dropout |
-| Ground current | light, no load, tt | 13.5 uA | at most 40 uA | iq |
-| Ground current | heavy, 0.5 mA, tt | 118 uA | at most 150 uA | iq |
-| Shutdown current | ff_hot | 0.20 uA | at most 2 uA | shdn |
+| Output voltage | light, 10 uA to 1 mA, VIN 3.8 and 5.5 V | 3.283 to 3.299 V | 3.201 to 3.399 V | reg_light |
+| Output voltage | heavy, 0.5 to 10 mA, VIN 3.8 and 5.5 V | 3.283 to 3.299 V | 3.201 to 3.399 V | reg_heavy |
+| Output voltage, mismatch | light, 100 uA, tt, mean +-3 sigma of 30 samples | 3.220 to 3.364 V | 3.201 to 3.399 V | reg_light |
+| Output voltage, mismatch | heavy, 3 mA, tt, mean +-3 sigma of 30 samples | 3.239 to 3.346 V | 3.201 to 3.399 V | reg_heavy |
+| Phase margin | light, 10 uA, 100 uA, 1 mA | 61.1 deg | at least 45 deg | loop_light |
+| Phase margin | heavy, 0.5, 3, 10 mA | 76.7 deg | at least 45 deg | loop_heavy |
+| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 211 mV | at most 450 mV | load_step |
+| Wake-up time | EN to within 2 %, heavy, 1 mA | 2.29 us | at most 3.0 us | wake |
+| Wake-up time | EN to within 2 %, light, 10 uA | 2.27 us | | wake_light |
+| Wake-up peak | from a 2.5 V pre-charged output, heavy, 1 mA | 3.53 V (ff_hot) | | wake_precharged |
+| Dropout | 10 mA, output 1 % low, ss_cold | 129 mV | at most 350 mV | dropout |
+| Ground current | light, no load, tt | 15.0 uA | at most 40 uA | iq |
+| Ground current | heavy, 0.5 mA, tt | 120 uA | at most 150 uA | iq |
+| Shutdown current | ff_hot | 0.19 uA | at most 2 uA | shdn |
 | Output in shutdown | unloaded, ff_hot | 15 mV | | shdn |
-| Bias start-up | to 90 % of its current | 0.47 us | at most 1.0 us | start |
-| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 37.2 mV | at most 60 mV (stretch) | line |
+| Bias start-up | to 90 % of its current | 0.48 us | at most 1.0 us | start |
+| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 38.6 mV | at most 60 mV (stretch) | line |
 | PSRR | 100 kHz, heavy, 3 mA | 24.9 dB | at least 30 dB (stretch, missed) | psrr |
 
 ## Plots
@@ -96,8 +100,10 @@ These PNG files are made by `doc/plots.py` from the runs of `make plots`.
 
 ## Limits of this release
 
-- The output sits 10 to 35 mV below 3.3 V at every corner, from the drain-voltage difference of the
-  amplifier's load mirror.
-- In the heavy configuration at 10 uA the loop margin is 29 to 40 deg. The heavy range is specified
+- The output sits 1 to 17 mV below 3.3 V over line, load and corners.
+- In the heavy configuration at 10 uA the loop margin is 22 to 29 deg. The heavy range is specified
   from 0.5 mA, and the preload covers the wake-up and hand-overs.
-- PSRR at 100 kHz (a stretch goal) is 25 to 30 dB.
+- A wake-up from a 2.5 V pre-charged output peaks at 3.53 V at ff_hot.
+- PSRR at 100 kHz (a stretch goal) is 25 to 29 dB.
+- Ground current in the heavy range at 0.5 mA is 120 uA at tt and 191 uA at ff_hot, since the bias
+  currents rise with temperature.

@@ -23,10 +23,20 @@ runs of the schematic at the corner named.
   reach: 3.72 V peak and 2.44 us at ff_hot. The amplifier output is now held at VIN until GATE_EN
   rises, so the ramp starts from an off pass device under the amplifier's Cc-limited slew. Wake-up
   at ff_hot fell to 1.29 us with a 3.39 V peak.
-- **Cascoded load mirror tried.** A wide-swing PMOS cascode on the amplifier load removed most of
-  the systematic offset at light load, but the heavy-range margin at 10 mA fell from 83 deg to
-  17 deg (a pole at the cascode source with the fixed VCASP at high current). The simple mirror was
-  kept. The output sits 15 to 35 mV below 3.3 V at tt from the mirror's drain-voltage difference.
+- **Cascoded load mirror.** A wide-swing PMOS cascode on the amplifier load removes the
+  systematic offset of a simple mirror, whose two drains sit about 1 V apart. With VCASP at
+  VIN - 1.43 V the mirror devices fell into triode at the heavy-range currents and the margin at
+  10 mA dropped from 83 deg to 17 deg. With VCASP at VIN - 1.8 V (a longer diode in the bias) the
+  mirror keeps 0.6 V at 25 uA, the heavy margin stays at 75 deg or more, and the output at tt moved
+  from 3.27 to 3.29 V.
+- **Slow cascode bias at wake-up.** The first VCASP branch ran at 0.5 uA into 0.5 pF and took about
+  5 us to settle after BIAS_EN. Until then the load cascodes were off, the amplifier output could
+  only fall, and the output ran to VIN (6.8 us, 5 V peak at tt). The branch now runs at 2 uA into
+  0.1 pF and settles in about 0.3 us, before the pass gate is released.
+- **Comparator output during bias start-up.** The power-good comparator's output is high for about
+  0.34 us while the bias starts (tt), with PGT at 0 V. The sequencer reads the comparator only from
+  the Boost step, about 1.1 us after EN, so the wake-up is not cut short. The comparator itself is
+  not mended yet.
 - **Output spread under mismatch, light range.** In the light range each folding sink carries
   0.6 uA and the load mirror 0.5 uA against 0.1 uA in each input device, all in weak inversion, so
   the threshold mismatch of the sinks reaches the input multiplied by about 6, and that of the load
@@ -36,12 +46,13 @@ runs of the schematic at the corner named.
   2. sinks W 80 L 10, load W 40 L 8: 3.221 V (sigma 17 mV), but the load's gate capacitance put a
      pole at XA near the heavy-range crossover and the margin at ff_hot fell to 12.7 deg, so it was
      not kept;
-  3. sinks W 80 L 10, load W 20 L 4: 3.193 V (sigma 27.6 mV), kept.
-  The heavy range meets its row (3.228 V). The row stays open. The ways left are a larger light
-  tail (which costs light-range margin) and a load mirror whose cascode bias follows the load.
+  3. sinks W 80 L 10, load W 20 L 4: 3.193 V (sigma 27.6 mV);
+  4. the same with the cascoded load mirror above, load W 40 L 4: 3.220 V (sigma 24.0 mV, mean
+     3.292 V), met. Most of the gain came from the mean, which the cascodes brought 18 mV closer to
+     3.3 V.
 - **Heavy range at 10 uA.** At 10 uA in the heavy configuration the outer crossover (tail of 1 uA)
   lies above the inner one (gm of the pass device about 0.25 mS with C1 of 1 pF), and the margin
-  is 29 to 40 deg over the corners. The heavy range is specified from 0.5 mA. The sequencer switches a 0.5 mA
+  is 22 to 29 deg over the corners. The heavy range is specified from 0.5 mA. The sequencer switches a 0.5 mA
   preload on during wake-up and hand-overs, the only times the heavy loop can meet a light load.
   The static row stays a listed miss.
 - **Pull-down out of the model range.** The first VOUT pull-down used L 40 um, beyond the largest
