@@ -29,8 +29,9 @@ regulator and hands it between the ranges.
 ## Results
 
 Every figure below is from the schematic (xschem leaf cells with estimated wire loads, SPICE
-above them), simulated in ngspice 45 by `signoff sim signoff/insera.toml BENCH --corner C` with
-the kit's models. No block is drawn or extracted yet, so no figure is from a layout. The worst of
+above them), simulated in ngspice 45 with the kit's models by `signoff run signoff/insera.toml`
+through `.ci/run` on a clean clone of commit a1bbb6b (its spec/table.md). No block is drawn or
+extracted yet, so no figure is from a layout. The worst of
 tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff, 5.5 V, 125 C) is given where the row applies at
 every corner.
 
@@ -44,7 +45,7 @@ every corner.
 | pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 76.7 deg | loop_heavy, ss_cold, 10 mA |
 | undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 211 mV | load_step, ff_hot |
 | wakeup (heavy, 1 mA) | at most 3.0 us | 2.29 us | wake, ss_cold |
-| dropout (10 mA) | at most 350 mV | 129 mV | dropout, ss_cold |
+| dropout (10 mA) | at most 350 mV | 124 mV | dropout, ss_cold |
 | ignd_light (no load) | at most 40 uA | 15.0 uA | iq, tt |
 | ignd_heavy (0.5 mA) | at most 150 uA | 120 uA | iq, tt |
 | ishdn | at most 2 uA | 0.19 uA | shdn, ff_hot |

@@ -12,8 +12,9 @@ currents. The heavy range uses all five. An error amplifier (PMOS-input folded c
 pass gate through a PMOS source follower, and the loop is compensated by indirect feedback into the
 source of the output-side cascode. The amplifier and follower currents follow the load.
 
-All figures here are from the schematic, simulated by `signoff sim signoff/insera.toml BENCH
---corner C` (ngspice 45, sky130A models). No layout is drawn yet.
+All figures here are from the schematic (ngspice 45, sky130A models), from the run of
+`signoff run signoff/insera.toml` through `.ci/run` on commit a1bbb6b, or from `signoff sim` of the
+bench named where a row does not cover it. No layout is drawn yet.
 
 ## Pins
 
@@ -79,7 +80,7 @@ Worst figure over tt (5.0 V, 27 C), ss_cold (ss, 3.8 V, -40 C, high R and C) and
 | Wake-up time | EN to within 2 %, heavy, 1 mA | 2.29 us | at most 3.0 us | wake |
 | Wake-up time | EN to within 2 %, light, 10 uA | 2.27 us | | wake_light |
 | Wake-up peak | from a 2.5 V pre-charged output, heavy, 1 mA | 3.53 V (ff_hot) | | wake_precharged |
-| Dropout | 10 mA, output 1 % low, ss_cold | 129 mV | at most 350 mV | dropout |
+| Dropout | 10 mA, output 1 % low, ss_cold | 124 mV | at most 350 mV | dropout |
 | Ground current | light, no load, tt | 15.0 uA | at most 40 uA | iq |
 | Ground current | heavy, 0.5 mA, tt | 120 uA | at most 150 uA | iq |
 | Shutdown current | ff_hot | 0.19 uA | at most 2 uA | shdn |
