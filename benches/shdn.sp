@@ -14,9 +14,10 @@ cl vout 0 2n
 .control
 set num_threads=1
 save i(vin) v(vout)
-tran 50n 100u
-meas tran i_in avg i(vin) from=80u to=100u
-meas tran v_out_max max v(vout) from=0 to=100u
+* The pull-down and 2 nF settle with a time constant near 0.2 ms, so the run lasts six of them.
+tran 200n 1.2m
+meas tran i_in avg i(vin) from=1.0m to=1.2m
+meas tran v_out_max max v(vout) from=0 to=1.2m
 let ishdn = -i_in * 1e6
 let vout_shdn = v_out_max * 1e3
 echo "ishdn = $&ishdn"

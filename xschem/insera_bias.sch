@@ -165,12 +165,12 @@ C {lab_pin.sym} 1240 -530 0 1 {name=l59 lab=VIN}
 C {lab_pin.sym} 1240 -500 0 1 {name=l60 lab=VIN}
 T {shutdown clamp} 1260 -560 0 0 0.2 0.2 {}
 
-C {capa.sym} 1440 -500 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1440 -500 0 0 {name=CW1 m=1 value=10f}
 C {lab_pin.sym} 1440 -530 0 1 {name=l61 lab=VBN}
 C {lab_pin.sym} 1440 -470 0 1 {name=l62 lab=VSS}
 T {estimated wire load} 1480 -560 0 0 0.2 0.2 {}
 
-C {capa.sym} 1660 -500 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1660 -500 0 0 {name=CW2 m=1 value=10f}
 C {lab_pin.sym} 1660 -530 0 1 {name=l63 lab=VBP}
 C {lab_pin.sym} 1660 -470 0 1 {name=l64 lab=VSS}
 T {estimated wire load} 1700 -560 0 0 0.2 0.2 {}
@@ -431,12 +431,12 @@ C {lab_pin.sym} 4840 -730 0 1 {name=l163 lab=VIN}
 C {lab_pin.sym} 4840 -700 0 1 {name=l164 lab=VIN}
 T {shutdown clamp} 4860 -760 0 0 0.2 0.2 {}
 
-C {capa.sym} 5040 -700 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 5040 -700 0 0 {name=CW5 m=1 value=10f}
 C {lab_pin.sym} 5040 -730 0 1 {name=l165 lab=VBN2}
 C {lab_pin.sym} 5040 -670 0 1 {name=l166 lab=VSS}
 T {estimated wire load} 5080 -760 0 0 0.2 0.2 {}
 
-C {capa.sym} 5260 -700 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 5260 -700 0 0 {name=CW6 m=1 value=10f}
 C {lab_pin.sym} 5260 -730 0 1 {name=l167 lab=VBP2}
 C {lab_pin.sym} 5260 -670 0 1 {name=l168 lab=VSS}
 T {estimated wire load} 5300 -760 0 0 0.2 0.2 {}
@@ -729,12 +729,12 @@ C {lab_pin.sym} 3420 230 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 3420 200 0 1 {name=l280 lab=VSS}
 T {eight units: 1.0 V at 100 uA} 3440 140 0 0 0.2 0.2 {}
 
-C {capa.sym} 3620 200 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 3620 200 0 0 {name=CW3 m=1 value=5f}
 C {lab_pin.sym} 3620 170 0 1 {name=l281 lab=ISNS}
 C {lab_pin.sym} 3620 230 0 1 {name=l282 lab=VSS}
 T {estimated wire load} 3660 140 0 0 0.2 0.2 {}
 
-C {capa.sym} 3840 200 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 3840 200 0 0 {name=CW4 m=1 value=5f}
 C {lab_pin.sym} 3840 170 0 1 {name=l283 lab=ISP}
 C {lab_pin.sym} 3840 230 0 1 {name=l284 lab=VSS}
 T {estimated wire load} 3880 140 0 0 0.2 0.2 {}

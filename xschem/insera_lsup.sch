@@ -104,11 +104,11 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l41 lab=Y}
 C {lab_pin.sym} 980 0 0 0 {name=l42 lab=N1}
 C {lab_pin.sym} 1020 30 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l44 lab=VSS}
-C {capa.sym} 1400 0 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1400 0 0 0 {name=C1 m=1 value=2f}
 C {lab_pin.sym} 1400 -30 0 1 {name=l45 lab=N1}
 C {lab_pin.sym} 1400 30 0 1 {name=l46 lab=VSS}
 T {estimated wire load} 1510 -40 0 0 0.2 0.2 {}
-C {capa.sym} 200 250 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 200 250 0 0 {name=C2 m=1 value=2f}
 C {lab_pin.sym} 200 220 0 1 {name=l47 lab=N2}
 C {lab_pin.sym} 200 280 0 1 {name=l48 lab=VSS}
 T {estimated wire load} 310 210 0 0 0.2 0.2 {}

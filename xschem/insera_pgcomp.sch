@@ -279,19 +279,19 @@ C {lab_pin.sym} 1420 1220 0 1 {name=l125 lab=Y}
 C {lab_pin.sym} 1380 1250 0 0 {name=l126 lab=YB}
 C {lab_pin.sym} 1420 1280 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 1420 1250 0 1 {name=l128 lab=VSS}
-C {capa.sym} 200 1500 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 200 1500 0 0 {name=C1 m=1 value=5f}
 C {lab_pin.sym} 200 1470 0 1 {name=l129 lab=TAIL}
 C {lab_pin.sym} 200 1530 0 1 {name=l130 lab=VSS}
 T {estimated wire load} 310 1460 0 0 0.2 0.2 {}
-C {capa.sym} 600 1500 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 600 1500 0 0 {name=C2 m=1 value=5f}
 C {lab_pin.sym} 600 1470 0 1 {name=l131 lab=OUT1}
 C {lab_pin.sym} 600 1530 0 1 {name=l132 lab=VSS}
 T {estimated wire load} 710 1460 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1500 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 1500 0 0 {name=C3 m=1 value=5f}
 C {lab_pin.sym} 1000 1470 0 1 {name=l133 lab=D2}
 C {lab_pin.sym} 1000 1530 0 1 {name=l134 lab=VSS}
 T {estimated wire load} 1110 1460 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1500 0 0 {name=C4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1400 1500 0 0 {name=C4 m=1 value=3f}
 C {lab_pin.sym} 1400 1470 0 1 {name=l135 lab=OUT2}
 C {lab_pin.sym} 1400 1530 0 1 {name=l136 lab=VSS}
 T {estimated wire load} 1510 1460 0 0 0.2 0.2 {}
