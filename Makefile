@@ -10,16 +10,19 @@ XSCHEM_RC := xschem/xschemrc
 
 include rtl/rtl.mk
 
-.PHONY: all tools netlists func plots unit signoff test clean
+.PHONY: all tools netlists layout func plots layout_plots crossings unit signoff test clean
 
-CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists rtl func
+all: netlists layout rtl func
 
 # TOOLS
 tools:
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "make: PDK_ROOT must point at a folder holding sky130A"; exit 1; }
-	@for tool in xschem ngspice iverilog vvp signoff; do \
+	@for tool in xschem ngspice magic iverilog vvp signoff; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH"; exit 1; }; done
 	@mkdir -p $${HOME:-/tmp}/.xschem
 
@@ -30,8 +33,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { echo "make: xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
 
-build/xschem:
+build/xschem build/layout:
 	mkdir -p $@
+
+# LAYOUT
+# One Magic script a drawn block; each writes build/layout/CELL.gds.
+layout: tools $(GDS)
+
+build/layout/%.gds: layout/%.tcl | build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "make: magic wrote no GDS for $*"; tail -n 20 build/layout/$*.log; exit 1; }
 
 # WHOLE CIRCUIT AT TT
 func: netlists rtl
@@ -45,6 +56,30 @@ plots: netlists rtl
 	signoff sim signoff/insera.toml loop_heavy --corner tt --samples 0 --at iload=5e-4,3e-3,1e-2 --out build/plots/loop_heavy
 	python3 doc/plots.py
 
+# The layout PNG files in doc/ are made by doc/layout_plots.py, which needs the klayout module.
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout_plots: layout
+	$(PYTHON_KLAYOUT) doc/layout_plots.py doc
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI. Rows missed
+# there are kept in doc/crossings.txt with the rest. A run that signoff cannot finish stops the target.
+CROSSING_CORNERS := ss_cold_5v5 ff_hot_3v8 ss_rc_low ff_rc_high tt_cold tt_hot
+CROSSING_BENCHES := insera:start insera:bias_out insera:dropout insera:loop_light insera:loop_heavy \
+  insera:wake insera:pgcomp_check insera:pgcomp_start insera:ls_check insera:seq_smoke \
+  insera_ea:ea_offset insera_buf:buf_drop insera_cc:cc_value insera_div:div_ratio
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench):$(corner)))
+
+crossings: netlists layout rtl
+	rm -rf build/crossings && mkdir -p build/crossings
+	echo $(CROSSING_RUNS) | tr ' ' '\n' | xargs -P 4 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
+	  signoff sim benches/crossings/$$1.toml $$2 --corner $$3 --samples 0 --out build/crossings/$$1.$$2.$$3 \
+	  >build/crossings/$$1.$$2.$$3.txt 2>&1 || echo "ERROR: signoff sim failed" >>build/crossings/$$1.$$2.$$3.txt'
+	{ echo "Written by make crossings: signoff sim, one bench at one corner a run, with the corners of"; \
+	  echo "benches/crossings/corners.toml. Every line that signoff printed is kept, misses too."; \
+	  for run in $(CROSSING_RUNS); do echo; echo "== $$run"; grep -v '^Not a sign-off' build/crossings/$$(echo $$run | tr : .).txt; done; } >doc/crossings.txt
+	! grep -q '^ERROR' doc/crossings.txt
+
 # OWN MEASUREMENT CODE
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
@@ -52,7 +87,7 @@ unit:
 # SIGN-OFF
 # Every configuration is run whole. SIGNOFF OPEN passes here, because its failures are all on the
 # pending list, which is printed; SIGNOFF FAIL and ERROR stop the build.
-signoff: netlists rtl
+signoff: netlists layout rtl
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \

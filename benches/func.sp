@@ -20,11 +20,12 @@ xdut vin 0 vout vref vdd18 en range clk pg insera_ldo
 cpg pg 0 10f
 
 * LOAD
-* 1 mA in the heavy range, 0.5 mA in the light range, and 10 mA from 12 ticks after RANGE rises.
+* 1 mA in the heavy range, 0.5 mA in the light range, and 10 mA from 20 ticks after RANGE rises.
+* The driver switches from 5 us until it is disabled just before EN falls at 36 us.
 cl vout 0 2n
-vload set 0 pwl(0 1 10u 1 10.1u 0.5 21.5u 0.5 21.6u 10)
+vload set 0 pwl(0 1 10u 1 10.1u 0.5 22.5u 0.5 22.6u 10)
 xload vout 0 set load_sink
-xdriver vout 0 driver_pulses t_start=5u
+xdriver vout 0 driver_pulses t_start=5u count=16
 
 .control
 set num_threads=1
@@ -40,10 +41,18 @@ echo "vout_err = $&err_heavy"
 echo "vout_err = $&err_light"
 echo "vout_err = $&err_full"
 meas tran t_pg when v(pg)=0.9 rise=1
-meas tran v_shdn find v(vout) at=39.9u
-meas tran pg_shdn find v(pg) at=39.9u
 meas tran pg_min min v(pg) from=6u to=35.9u
 let pg_dropped = pg_min lt 0.9
 echo "pg_dropped = $&pg_dropped"
+
+* SHUTDOWN
+* EN falls at 36 us with 10 mA on the output. PG must be low 0.5 us later, and the output must be
+* discharged by the load 3.9 us later, which it can only be with the pass device off.
+meas tran pg_shdn max v(pg) from=36.5u to=40u
+meas tran v_shdn max v(vout) from=39.9u to=40u
+let pg_shdn_mv = 1000 * abs(pg_shdn)
+let vout_shdn_mv = 1000 * abs(v_shdn)
+echo "pg_shdn_mv = $&pg_shdn_mv"
+echo "vout_shdn_func = $&vout_shdn_mv"
 .endc
 .end

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed against the specification before any design work, by hand calculation from
 the kit's device models, hunting ordinary operation, limits and mode changes, and the budgets. A
-second review of the plan added the cases marked R2. Each fault found is listed with the fix taken
-and the row or run of this project that covers it.
+second review of the plan added the cases marked R2, and a review of the first built circuit the
+cases marked R3. Each fault found is listed with the fix taken and the row or run of this project
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,49 @@ and the row or run of this project that covers it.
    * - R2 case 3. After RANGE rises the segments are added over about 1.1 us, and a 10 mA load
        applied at once collapses the output.
      - medium
-     - The datasheet limits the load to 1 mA until 12 ticks after RANGE rises (the hand-over ends
-       within 10 ticks of the synchronized RANGE). ``func`` applies 10 mA exactly 12 ticks after
+     - The datasheet limits the load to 1 mA until the hand-over has ended, 20 ticks after RANGE
+       rises since the steps were spaced (R3 case 6). ``func`` applies 10 mA exactly 20 ticks after
        RANGE rises.
      - ``function_typical``, ``function``
+   * - R3 case 1. The light-range output spread under mismatch is 24 mV (sigma), 19 mV inside the
+       limit at tt and never run at the extreme corners. The load mirror and the sinks carry 5 to 6
+       times the gm of each input device.
+     - high
+     - Tail mirror 2:1 (boost fingers halved, so the boosted tail stays at 9 uA), input pair
+       W 40 L 2, load mirror L 6. The sigma is 10.8 mV at tt.
+     - ``vout_light_mismatch``, own rows ``vout_light_mismatch_corners`` and
+       ``vout_heavy_mismatch_corners`` (30 samples at ss_cold and ff_hot)
+   * - R3 case 2. A wake-up from a 2.5 V pre-charged output peaks at 3.53 V at ff_hot.
+     - medium
+     - See the design notes and the pending list.
+     - Own row ``wake_precharged_peak``
+   * - R3 case 3. The power-good comparator's output is high for 0.34 us while its bias starts,
+       hidden only by the sequencer's timing.
+     - medium
+     - The second stage's pull-up reaches the bias line through an RC of about 0.2 us, so it
+       starts after the first stage has settled.
+     - Own row ``pgcomp_start_low`` (``pgcomp_start``, every corner)
+   * - R3 case 4. The shutdown step of ``func`` is measured but not judged.
+     - low
+     - ``func`` prints PG 0.5 us after EN falls and the output 3.9 us after, discharged by the
+       10 mA load. The driver pulses stop before EN falls.
+     - Own rows ``func_shutdown_pg`` and ``func_shutdown_vout``
+   * - R3 case 5. Four block benches run in no configuration.
+     - low
+     - Each has a row in ``signoff/insera.toml``: bias settling after a range step, up-shifter
+       delay, comparator trip and the co-simulated hand-over time.
+     - Own rows ``bias_range_settle``, ``lsup_delay_rise``, ``lsup_delay_fall``, ``pgcomp_trip``,
+       ``seq_handover_time``
+   * - R3 case 6. Each hand-over to light dips the output by 104 mV at 300 uA. The segments left
+       a tick apart faster than the amplifier can slew the pass gate, and the preload switched in
+       at the same tick.
+     - high
+     - Segment steps 4 ticks apart and no preload in hand-overs from On. The datasheet holds the
+       load within 1 mA for 20 ticks after RANGE rises, and ``func`` applies 10 mA there.
+     - Own rows ``handover_to_light`` and ``handover_to_heavy`` (10 uA, 300 uA, 1 mA, every
+       corner, at most 50 mV)
+   * - R3 case 7. The Makefile leaves configurations named ``scratch_*`` out of CI.
+     - low
+     - Every configuration in ``signoff/`` is run. Scratch configurations stay out of the
+       repository.
+     - ``make signoff``

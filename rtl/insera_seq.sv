@@ -20,6 +20,7 @@ module insera_seq (
   localparam int BOOST_TIMEOUT = 24;  // from the start of Ramp
   localparam int SETTLE_TICKS  = 4;
   localparam int HEAVY_WAIT    = 2;   // range_hi to seg_en[1]
+  localparam int SEGMENT_TICKS = 4;   // between segment steps of a hand-over
   localparam int PRELOAD_TAIL  = 2;
   localparam int PG_FILTER     = 8;
 
@@ -62,11 +63,17 @@ module insera_seq (
   assign handing_over  = state == TO_LIGHT || state == TO_HEAVY;
 
   // A hand-over to heavy ends on the edge that raises seg_en[4], so it looks at seg_en[3].
-  logic all_segments, last_segment, light_segments;
+  logic all_segments, last_segment, light_segments, segment_step;
 
   assign all_segments   = seg_en[4];
   assign last_segment   = seg_en[3];
   assign light_segments = !seg_en[1];
+
+  // A hand-over moves one segment every SEGMENT_TICKS, so the loop can walk the pass gate to the new
+  // width before the next step. A whole segment at once moves the output by more than the gate can slew.
+  assign segment_step = state == TO_HEAVY
+                        ? count >= HEAVY_WAIT - 1 && (count - (HEAVY_WAIT - 1)) % SEGMENT_TICKS == 0
+                        : count % SEGMENT_TICKS == SEGMENT_TICKS - 1;
 
   // NEXT STATE
   always_comb begin
@@ -83,7 +90,7 @@ module insera_seq (
       ON:       if (range_hi && !heavy_request) state_next = TO_LIGHT;
                 else if (!range_hi && heavy_request) state_next = TO_HEAVY;
       TO_LIGHT: if (light_segments) state_next = ON;
-      TO_HEAVY: if (last_segment) state_next = ON;
+      TO_HEAVY: if (last_segment && segment_step) state_next = ON;
       default:  state_next = OFF;
     endcase
   end
@@ -117,18 +124,22 @@ module insera_seq (
 
       if (state_next == RAMP)
         seg_en <= 5'b00001;
-      else if (state_next == SEGMENTS || (state == TO_HEAVY && count >= HEAVY_WAIT - 1))
+      else if (state_next == SEGMENTS || (state == TO_HEAVY && segment_step))
         seg_en <= {seg_en[3:0], 1'b1};
-      else if (state_next == TO_LIGHT)
+      else if (state_next == TO_LIGHT && (state != TO_LIGHT || segment_step))
         seg_en <= {1'b0, seg_en[4:2], 1'b1};
 
-      // Preload holds two ticks past a hand-over
-      if (handing_over && state_next == ON) begin
+      // Preload covers the wake-up and holds two ticks past the hand-over that ends it. Hand-overs
+      // from On run without it: switching 0.5 mA in either range moves the output more than the
+      // segment steps do.
+      if (handing_over && state_next == ON && preload) begin
         tail_count <= 2'(PRELOAD_TAIL);
         preload    <= 1'b1;
       end else begin
         tail_count <= tail_count != 0 ? tail_count - 1'b1 : '0;
-        preload    <= (state_next != OFF && state_next != BIAS && state_next != ON) || tail_count > 1;
+        preload    <= state_next == RAMP || state_next == SEGMENTS || state_next == BOOST
+                      || state_next == SETTLE
+                      || (state_next == TO_LIGHT && preload) || tail_count > 1;
       end
     end
 

@@ -493,7 +493,7 @@ C {lab_pin.sym} 20 430 0 1 {name=l187 lab=VBN2}
 C {lab_pin.sym} 20 400 0 1 {name=l188 lab=VSS}
 T {weak tie of off fingers to their gate line, so they stop at once without loading it while the switch turns on} 40 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 400 0 0 {name=MTB[8:0] W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 400 0 0 {name=MTB[8:0] W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -501,7 +501,7 @@ C {lab_pin.sym} 240 370 0 1 {name=l189 lab=ITAIL}
 C {lab_pin.sym} 200 400 0 0 {name=l190 lab=VBN2}
 C {lab_pin.sym} 240 430 0 1 {name=l191 lab=STB}
 C {lab_pin.sym} 240 400 0 1 {name=l192 lab=VSS}
-T {boost adds 9 uA} 260 340 0 0 0.2 0.2 {}
+T {boost adds 4.5 uA, 9 uA in the tail through its 2:1 mirror} 260 340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 400 0 0 {name=MTBS W=20 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -72,11 +72,6 @@ C {lab_pin.sym} 700 50 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 700 80 0 1 {name=l24 lab=VSS}
 T {range switch: 300 Ohm keeps its zero above 500 MHz} 740 40 0 0 0.2 0.2 {}
 
-C {capa.sym} 900 100 0 0 {name=CW1 value=10f m=1}
-C {lab_pin.sym} 900 70 0 1 {name=l25 lab=DRV}
-C {lab_pin.sym} 900 130 0 1 {name=l26 lab=VSS}
-T {estimated wire load} 880 160 0 0 0.2 0.2 {}
-
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MOP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

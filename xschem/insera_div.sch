@@ -43,11 +43,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CFF W=5.5 L=5.5 MF=1 model=cap
 C {lab_pin.sym} 300 -30 0 1 {name=l14 lab=FB}
 C {lab_pin.sym} 300 30 0 1 {name=l15 lab=VOUT}
 T {feed-forward, 60 fF: about 4/7 of the FB node capacitance with the amplifier input, so the division stays flat past both crossovers and through the wake-up ramp} 340 -10 0 0 0.2 0.2 {}
-
-C {capa.sym} 600 0 0 0 {name=CW1 value=3f m=1}
-C {lab_pin.sym} 600 -30 0 1 {name=l18 lab=FB}
-C {lab_pin.sym} 600 30 0 1 {name=l19 lab=VSS}
-C {capa.sym} 700 0 0 0 {name=CW2 value=3f m=1}
-C {lab_pin.sym} 700 -30 0 1 {name=l20 lab=PGT}
-C {lab_pin.sym} 700 30 0 1 {name=l21 lab=VSS}
-T {estimated wire loads} 580 60 0 0 0.2 0.2 {}

@@ -24,9 +24,9 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=ITAIL}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=VIN}
 C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=ITAIL}
-T {tail mirror 1:1, L=2 for matching at 0.2 uA} -60 -370 0 0 0.2 0.2 {}
+T {tail mirror 2:1, so the pair carries a larger share of the folding current and the sink and load mismatch reaches the input divided by a smaller gm ratio} -60 -370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=MT W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=MT W=16 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=ITAIL}
 C {lab_pin.sym} 220 -300 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 220 -270 0 1 {name=l8 lab=TAIL}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -150 0 0 {name=MIA W=20 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -150 0 0 {name=MIA W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,9 +43,9 @@ C {lab_pin.sym} 420 -180 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=FB}
 C {lab_pin.sym} 420 -150 0 1 {name=l11 lab=VIN}
 C {lab_pin.sym} 420 -120 0 1 {name=l12 lab=FA}
-T {input pair 40 um2 each: 1 mV sigma; weak inversion for gm/I. Body at VIN, so the well capacitance is not on TAIL, which must follow FB through the wake-up ramp} 330 -230 0 0 0.2 0.2 {}
+T {input pair 80 um2 each: 1.3 mV sigma; weak inversion for gm/I. L stays 2 because longer units slow the boosted ramp by their TAIL and FB capacitance. Body at VIN, so the well capacitance is not on TAIL, which must follow FB through the wake-up ramp} 330 -230 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -150 0 0 {name=MIB W=20 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -150 0 0 {name=MIB W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l17 lab=ISINK}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=ISINK}
 C {lab_pin.sym} 20 200 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 230 0 1 {name=l20 lab=VSS}
-T {sink mirror 1:1; 800 um2 each. In the light range the sinks carry three times half the tail, so their mismatch reaches the input multiplied by that ratio; Vov 0.25 V at 30 uA} -60 260 0 0 0.2 0.2 {}
+T {sink mirror 1:1; 800 um2 each. The sinks carry about 3.5 times half the tail, so their mismatch reaches the input multiplied by about that ratio. L=20 would halve it but slows the ISINK line in the boost; Vov 0.25 V at 30 uA} -60 260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 200 0 0 {name=MSA W=80 L=10 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ C {lab_pin.sym} 380 60 0 0 {name=l34 lab=VCASN}
 C {lab_pin.sym} 420 60 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 420 90 0 1 {name=l36 lab=CX}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MPA W=40 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MPA W=40 L=6 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,9 +109,9 @@ C {lab_pin.sym} 820 -330 0 1 {name=l37 lab=VIN}
 C {lab_pin.sym} 780 -300 0 0 {name=l38 lab=XA}
 C {lab_pin.sym} 820 -300 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 820 -270 0 1 {name=l40 lab=YA}
-T {wide-swing cascoded load mirror; the cascodes hold both mirror drains near VCASP + Vsg, which removes the systematic offset of a simple mirror. Larger units put a pole at XA near the heavy-range crossover} 740 -370 0 0 0.2 0.2 {}
+T {wide-swing cascoded load mirror; the cascodes hold both mirror drains near VCASP + Vsg, which removes the systematic offset of a simple mirror. L=6 for 240 um2: the load is the largest offset term after the pair. L=8 and beyond put a pole at XA near the heavy-range crossover} 740 -370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MPB W=40 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MPB W=40 L=6 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,17 +119,6 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l41 lab=VIN}
 C {lab_pin.sym} 980 -300 0 0 {name=l42 lab=XA}
 C {lab_pin.sym} 1020 -300 0 1 {name=l43 lab=VIN}
 C {lab_pin.sym} 1020 -270 0 1 {name=l44 lab=YB}
-
-C {capa.sym} 800 100 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 800 70 0 1 {name=l45 lab=OUT}
-C {lab_pin.sym} 800 130 0 1 {name=l46 lab=VSS}
-C {capa.sym} 900 100 0 0 {name=CW2 value=5f m=1}
-C {lab_pin.sym} 900 70 0 1 {name=l47 lab=CX}
-C {lab_pin.sym} 900 130 0 1 {name=l48 lab=VSS}
-C {capa.sym} 1000 100 0 0 {name=CW3 value=3f m=1}
-C {lab_pin.sym} 1000 70 0 1 {name=l49 lab=TAIL}
-C {lab_pin.sym} 1000 130 0 1 {name=l50 lab=VSS}
-T {estimated wire loads} 780 160 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -150 0 0 {name=MPCA W=40 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -216,7 +216,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 1030 0 1 {name=l97 lab=OUT2}
-C {lab_pin.sym} 180 1000 0 0 {name=l98 lab=IB}
+C {lab_pin.sym} 180 1000 0 0 {name=l98 lab=IBF}
 C {lab_pin.sym} 220 970 0 1 {name=l99 lab=VIN}
 C {lab_pin.sym} 220 1000 0 1 {name=l100 lab=VIN}
 T {second stage, 0.5 uA} 310 960 0 0 0.2 0.2 {}
@@ -295,3 +295,16 @@ C {capa.sym} 1400 1500 0 0 {name=C4 m=1 value=3f}
 C {lab_pin.sym} 1400 1470 0 1 {name=l135 lab=OUT2}
 C {lab_pin.sym} 1400 1530 0 1 {name=l136 lab=VSS}
 T {estimated wire load} 1510 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1000 0 0 {name=MRF W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 970 0 1 {name=l130 lab=IB}
+C {lab_pin.sym} 1780 1000 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 1820 1000 0 1 {name=l132 lab=VIN}
+C {lab_pin.sym} 1820 1030 0 1 {name=l133 lab=IBF}
+T {about 0.4 MOhm to the second stage's gate, so its pull-up starts after the first stage has settled and Y stays low while the bias starts} 1910 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1250 0 0 {name=CF W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 1220 0 1 {name=l134 lab=IBF}
+C {lab_pin.sym} 1800 1280 0 1 {name=l135 lab=VIN}
+T {0.5 pF: 0.2 us with MRF} 1910 1210 0 0 0.2 0.2 {}

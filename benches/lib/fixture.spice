@@ -47,9 +47,9 @@ rclk src CLK 1k
 .ends clock
 
 * GATE-DRIVER LOAD
-* 0.3 nC triangles 20 ns wide at 500 kHz, from t_start on.
-.subckt driver_pulses VOUT VSS t_start=5u
-ipulse VOUT VSS pulse(0 30m {t_start} 10n 10n 1p 2u)
+* 0.3 nC triangles 20 ns wide at 500 kHz, count of them from t_start on.
+.subckt driver_pulses VOUT VSS t_start=5u count=1e6
+ipulse VOUT VSS pulse(0 30m {t_start} 10n 10n 1p 2u {count})
 .ends driver_pulses
 
 * LOAD SINK

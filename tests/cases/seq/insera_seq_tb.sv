@@ -138,11 +138,11 @@ module insera_seq_tb;
     expect_wake("light wake", 16);
     expect_edge("light wake pg rise", first_edge(PG, 1), 20);
     expect_edge("light wake seg4 fall", first_edge(SEG4, 0, 9), 20);
-    expect_edge("light wake seg3 fall", first_edge(SEG3, 0, 8), 21);
-    expect_edge("light wake seg2 fall", first_edge(SEG2, 0, 7), 22);
-    expect_edge("light wake seg1 fall", first_edge(SEG1, 0, 6), 23);
-    expect_edge("light wake range_hi fall", first_edge(RANGE_HI, 0, 3), 24);
-    expect_edge("light wake preload fall", first_edge(PRELOAD, 0, 5), 26);
+    expect_edge("light wake seg3 fall", first_edge(SEG3, 0, 8), 24);
+    expect_edge("light wake seg2 fall", first_edge(SEG2, 0, 7), 28);
+    expect_edge("light wake seg1 fall", first_edge(SEG1, 0, 6), 32);
+    expect_edge("light wake range_hi fall", first_edge(RANGE_HI, 0, 3), 33);
+    expect_edge("light wake preload fall", first_edge(PRELOAD, 0, 5), 35);
     expect_edge("light wake seg0 stays", first_edge(SEG0, 0, 5), -1);
 
     // Hand-over to light and back to heavy while On
@@ -153,25 +153,22 @@ module insera_seq_tb;
     RANGE = 1'b0;
     after_edge(50);
     RANGE = 1'b1;
-    after_edge(70);
-    expect_edge("to light preload rise", first_edge(PRELOAD, 1, 31), 33);
+    after_edge(75);
+    expect_edge("hand-overs run without preload", first_edge(PRELOAD, 1, 31), -1);
     expect_edge("to light seg4 fall", first_edge(SEG4, 0, 10), 33);
-    expect_edge("to light seg3 fall", first_edge(SEG3, 0, 9), 34);
-    expect_edge("to light seg2 fall", first_edge(SEG2, 0, 8), 35);
-    expect_edge("to light seg1 fall", first_edge(SEG1, 0, 7), 36);
-    expect_edge("to light range_hi fall", first_edge(RANGE_HI, 0, 4), 37);
-    expect_edge("to light preload fall", first_edge(PRELOAD, 0, 33), 39);
-    expect_edge("to heavy range_hi rise", first_edge(RANGE_HI, 1, 37), 53);
-    expect_edge("to heavy preload rise", first_edge(PRELOAD, 1, 39), 53);
-    expect_edge("to heavy seg1 rise", first_edge(SEG1, 1, 36), 55);
-    expect_edge("to heavy seg2 rise", first_edge(SEG2, 1, 35), 56);
-    expect_edge("to heavy seg3 rise", first_edge(SEG3, 1, 34), 57);
-    expect_edge("to heavy seg4 rise", first_edge(SEG4, 1, 33), 58);
-    expect_edge("to heavy preload fall", first_edge(PRELOAD, 0, 53), 60);
-    expect_true("pg held through hand-overs", changes(PG, 14, 70) == 0 && trace[70][PG]);
+    expect_edge("to light seg3 fall", first_edge(SEG3, 0, 9), 37);
+    expect_edge("to light seg2 fall", first_edge(SEG2, 0, 8), 41);
+    expect_edge("to light seg1 fall", first_edge(SEG1, 0, 7), 45);
+    expect_edge("to light range_hi fall", first_edge(RANGE_HI, 0, 4), 46);
+    expect_edge("to heavy range_hi rise", first_edge(RANGE_HI, 1, 46), 53);
+    expect_edge("to heavy seg1 rise", first_edge(SEG1, 1, 45), 55);
+    expect_edge("to heavy seg2 rise", first_edge(SEG2, 1, 41), 59);
+    expect_edge("to heavy seg3 rise", first_edge(SEG3, 1, 37), 63);
+    expect_edge("to heavy seg4 rise", first_edge(SEG4, 1, 33), 67);
+    expect_true("pg held through hand-overs", changes(PG, 14, 75) == 0 && trace[75][PG]);
 
     // RANGE rises on the first edge of a hand-over to light: it is taken when that one ends,
-    // and the hand-over to heavy still finishes 10 ticks after the synchronized RANGE
+    // and the hand-over to heavy then runs its full 14 ticks
     wake(1'b1);
     after_edge(3);
     PGCMP = 1'b1;
@@ -179,12 +176,12 @@ module insera_seq_tb;
     RANGE = 1'b0;
     after_edge(31);
     RANGE = 1'b1;
-    after_edge(60);
-    expect_edge("late heavy range_hi fall", first_edge(RANGE_HI, 0, 4), 37);
-    expect_edge("late heavy range_hi rise", first_edge(RANGE_HI, 1, 37), 38);
-    expect_edge("late heavy seg1 rise", first_edge(SEG1, 1, 36), 40);
-    expect_edge("late heavy seg4 rise", first_edge(SEG4, 1, 33), 43);
-    expect_edge("late heavy preload fall", first_edge(PRELOAD, 0, 33), 45);
+    after_edge(70);
+    expect_edge("late heavy range_hi fall", first_edge(RANGE_HI, 0, 4), 46);
+    expect_edge("late heavy range_hi rise", first_edge(RANGE_HI, 1, 46), 47);
+    expect_edge("late heavy seg1 rise", first_edge(SEG1, 1, 45), 49);
+    expect_edge("late heavy seg4 rise", first_edge(SEG4, 1, 33), 61);
+    expect_edge("late heavy without preload", first_edge(PRELOAD, 1, 31), -1);
 
     // RANGE falls during a hand-over to heavy: the hand-over to light follows at once
     wake(1'b0);
@@ -194,12 +191,13 @@ module insera_seq_tb;
     RANGE = 1'b1;
     after_edge(34);
     RANGE = 1'b0;
-    after_edge(60);
-    expect_edge("reversal range_hi rise", first_edge(RANGE_HI, 1, 18), 33);
-    expect_edge("reversal seg4 rise", first_edge(SEG4, 1, 14), 38);
-    expect_edge("reversal seg4 fall", first_edge(SEG4, 0, 38), 39);
-    expect_edge("reversal range_hi fall", first_edge(RANGE_HI, 0, 33), 43);
-    expect_edge("reversal preload fall", first_edge(PRELOAD, 0, 33), 45);
+    after_edge(70);
+    expect_edge("reversal range_hi rise", first_edge(RANGE_HI, 1, 28), 33);
+    expect_edge("reversal seg4 rise", first_edge(SEG4, 1, 15), 47);
+    expect_edge("reversal seg4 fall", first_edge(SEG4, 0, 47), 48);
+    expect_edge("reversal range_hi fall", first_edge(RANGE_HI, 0, 33), 61);
+    expect_edge("reversal preload fall", first_edge(PRELOAD, 0, 5), 29);
+    expect_edge("reversal without preload", first_edge(PRELOAD, 1, 29), -1);
 
     // pg deglitch: 7 low samples of the synchronized comparator keep pg, 8 clear it on the 8th
     wake(1'b1);
@@ -224,7 +222,7 @@ module insera_seq_tb;
     after_edge(30);
     RANGE = 1'b0;
     after_edge(34);
-    expect_true("busy before shutdown", gate_en && preload && pg);
+    expect_true("busy before shutdown", gate_en && !seg_en[4] && range_hi && pg);
     #10 EN = 1'b0;
     #1 expect_true("every output low at once", outputs === '0);
     @(posedge CLK);

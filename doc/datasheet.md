@@ -47,9 +47,13 @@ then reached by the ordinary hand-over.
 - The amplifier output is held at VIN until the pass gate is released. The output then ramps under
   the amplifier's control at about 5 V/us (Cc with the boosted tail) instead of jumping with a
   gate already at its rail.
-- Hand-over to light removes segments four to one, a tick each, then lowers range_hi. Hand-over to
-  heavy raises range_hi, waits 2 ticks and adds segments one to four, a tick each. The 0.5 mA
-  preload is on during every hand-over, so the heavy loop never runs at a very light load.
+- Hand-over to light removes segments four to one, 4 ticks apart, then lowers range_hi on the next
+  tick. Hand-over to heavy raises range_hi, waits 2 ticks and adds segments one to four, 4 ticks
+  apart. The steps are spaced so that the loop can walk the pass gate to each new width, since the
+  amplifier slews the gate at under 1 V/us at light loads.
+- The 0.5 mA preload is on from Ramp to the end of wake-up, and in a light wake-up until two ticks
+  after range_hi falls. Hand-overs from On run without it, because switching it moves the output
+  by more than the segment steps do.
 - PG falls only after the comparator has stayed low for 8 ticks, so a gate-driver pulse does not
   clear it. The comparator trips at 93 % of the output and rises again near 95 %.
 - EN low resets the sequencer at once, ties the pass gate to VIN, opens the divider and pulls VOUT
@@ -58,9 +62,9 @@ then reached by the ordinary hand-over.
 ### Load rules
 
 - In the light range the load must stay within 1 mA.
-- After RANGE rises the load must stay within 1 mA for 12 ticks (1.5 us). The hand-over normally
-  ends 8 ticks after the pin, and 10 ticks after the synchronized RANGE at the latest, when it waits
-  for a hand-over to light to finish.
+- After RANGE rises the load must stay within 1 mA for 20 ticks (2.5 us). The hand-over normally
+  ends 17 ticks after the pin, when seg4 joins. If RANGE rises during a hand-over to light, that one
+  finishes first, and the load must stay within 1 mA until seg4 has joined.
 - Before RANGE falls the load must already be within 1 mA.
 
 ## Characteristics

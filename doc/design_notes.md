@@ -33,10 +33,6 @@ runs of the schematic at the corner named.
   5 us to settle after BIAS_EN. Until then the load cascodes were off, the amplifier output could
   only fall, and the output ran to VIN (6.8 us, 5 V peak at tt). The branch now runs at 2 uA into
   0.1 pF and settles in about 0.3 us, before the pass gate is released.
-- **Comparator output during bias start-up.** The power-good comparator's output is high for about
-  0.34 us while the bias starts (tt), with PGT at 0 V. The sequencer reads the comparator only from
-  the Boost step, about 1.1 us after EN, so the wake-up is not cut short. The comparator itself is
-  not mended yet.
 - **Output spread under mismatch, light range.** In the light range each folding sink carries
   0.6 uA and the load mirror 0.5 uA against 0.1 uA in each input device, all in weak inversion, so
   the threshold mismatch of the sinks reaches the input multiplied by about 6, and that of the load
@@ -50,11 +46,44 @@ runs of the schematic at the corner named.
   4. the same with the cascoded load mirror above, load W 40 L 4: 3.220 V (sigma 24.0 mV, mean
      3.292 V), met. Most of the gain came from the mean, which the cascodes brought 18 mV closer to
      3.3 V.
+- **Output spread under mismatch, second pass.** Another seed gave 3.212 V with a sigma of 26 mV,
+  too close to the limit. A bench that prints FB/VOUT and FB - VREF for each sample split the
+  sigma (tt, 30 samples, light range at 100 uA): the divider ratio gives 4.7 mV at the output, and
+  the amplifier 8.3 mV at its input. At 100 uA each input device ran 0.21 uA against 1.5 uA in each
+  sink and 1.3 uA in each load device, so the gm ratios were 6.1 (sinks) and 4.9 (load), and the
+  input-referred terms came to 2.7 mV (pair), 2.5 mV (sinks) and 6.6 mV (load). Tried, each with
+  30 samples and the loop and wake-up benches at tt:
+  1. pair W 40 L 4 and sinks L 20: 21.1 mV, and wake-up 2.40 us, because the sink gates slow the
+     ISINK line in the boost;
+  2. pair W 40 L 4, sinks L 20 and load L 20: 9.6 mV, but the loop was unstable (pole at XA);
+  3. pair W 40 L 4, sinks L 20 and load L 8: 14.2 mV, heavy margin 54 deg at 0.5 mA;
+  4. pair W 40 L 4 and the tail mirror 2:1: 11.5 mV, but the boosted tail doubled to 18 uA,
+     exceeded the sinks and wake-up took 8 us;
+  5. as 4 with the boost fingers of the bias halved (boosted tail 9.4 uA as before) and load L 6:
+     10.2 mV, with wake-up at ff_hot 2.63 us from the pair's capacitance on TAIL and FB;
+  6. as 5 with the pair at W 40 L 2: 10.8 mV (tt), 12.1 mV (ss_cold), 9.9 mV (ff_hot), light margin
+     60.8 deg and heavy 61.8 deg at tt, wake-up 1.56 to 2.22 us. Kept.
+- **Hand-over dips.** With 300 uA in the light range each hand-over to light pulled the output
+  75 mV down (104 mV before the amplifier change). The handover bench, which drives the controls as
+  the sequencer does, showed two causes. Removing a segment each tick shrinks the pass width 16
+  times in 0.5 us, and the pass gate must fall about 0.5 V while the amplifier slews it at
+  0.75 V/us at these currents. The 0.5 mA preload, switched on at the first step, added a load step
+  in the heavy configuration. With the preload alone the dip was 28 mV, with the segments alone
+  38 mV. At 10 uA the preload leaving after a hand-over to heavy left the heavy loop ringing
+  (128 mV). The sequencer now spaces the segment steps 4 ticks apart and runs hand-overs from On
+  without the preload. The excursion is 9 to 26 mV at 10 uA, 300 uA and 1 mA at the three corners,
+  both ways.
+- **Comparator output during bias start-up.** With PGT at 0 V the comparator's output went high
+  for about 0.34 us while the bias started, and only the sequencer's timing hid it. The second
+  stage's pull-up took its bias at once, while the first stage's output charged from 1 uA. Its gate
+  now reaches the bias line through about 0.4 MOhm with 0.5 pF to VIN, so the pull-up starts after
+  the first stage has settled. The pgcomp_start bench reads a peak of 2e-5 mV at the 1.8 V side at
+  tt, and the thresholds in pgcomp_check did not move.
 - **Heavy range at 10 uA.** At 10 uA in the heavy configuration the outer crossover (tail of 1 uA)
   lies above the inner one (gm of the pass device about 0.25 mS with C1 of 1 pF), and the margin
   is 22 to 29 deg over the corners. The heavy range is specified from 0.5 mA. The sequencer switches a 0.5 mA
-  preload on during wake-up and hand-overs, the only times the heavy loop can meet a light load.
-  The static row stays a listed miss.
+  preload on during wake-up. A hand-over at 10 uA moves the output by 12 mV or less without it
+  (handover bench). The static row stays a listed miss.
 - **Pull-down out of the model range.** The first VOUT pull-down used L 40 um, beyond the largest
   g5v0d10v5 bin (L 20 um). It is W 0.5 um and L 20 um.
 
