@@ -4,7 +4,7 @@ sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__r
 load insera_div_sw
 sky130::sky130_fd_pr__nfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] {w 10 l 0.5}]
 load insera_div_cff
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 5.5 l 5.5}]
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 7.4 l 8.6}]
 load insera_div
 
 # GEOMETRY
@@ -144,8 +144,8 @@ rect metal2 $xsw [expr {$ysw - 6.05}] 43.3 [expr {$ysw - 5.75}]
 
 # FEED-FORWARD CAPACITOR
 # The MIM's top plate (metal4) is FB, its bottom plate (metal3) VOUT.
-set xcff 37.8
-place insera_div_cff $xcff 0
+set xcff 38.85
+place insera_div_cff $xcff -1.55
 via via2 35.0 [track 0 0]
 via via3 35.0 [track 0 0]
 rect metal3 34.7 [expr {[track 0 0] - 0.3}] 35.3 [expr {[track 0 0] + 0.3}]

@@ -15,7 +15,7 @@ proc unit {name device w l} {
 
 unit ea_pair pfet 10 2
 unit ea_tail pfet 8 2
-unit ea_load pfet 10 6
+unit ea_load pfet 10 4
 unit ea_pcas pfet 10 1
 unit ea_sink nfet 10 10
 unit ea_ncas nfet 10 1
@@ -148,7 +148,7 @@ set upper_band {VIN {3.6 -3.6} ITAIL 2.7 FA 1.8 XA 0.9 TAIL 0 OUT -0.9 CX -1.8 Y
 set p_bottom [expr {$n_top + 4.0}]
 set y [expr {$p_bottom + 7.5}]
 set right_p [row ea_pair $left $y 10 2 DBAABD $lower_band $pair]
-set right_load [row ea_load [expr {$right_p + 1.0}] $y 10 6 DABBAABBAD $lower_band $load]
+set right_load [row ea_load [expr {$right_p + 1.0}] $y 10 4 DABBAABBAD $lower_band $load]
 set y [expr {$y + $band_pitch}]
 set right_p [row ea_pair $left $y 10 2 DABBAD $upper_band $pair]
 set right_p [row ea_tail [expr {$right_p + 1.0}] $y 8 2 DMTMD $upper_band $tail]

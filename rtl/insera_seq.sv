@@ -130,7 +130,7 @@ module insera_seq (
         seg_en <= {1'b0, seg_en[4:2], 1'b1};
 
       // Preload covers the wake-up and holds two ticks past the hand-over that ends it. Hand-overs
-      // from On run without it: switching 0.5 mA in either range moves the output more than the
+      // from On run without it: switching the preload in either range moves the output more than the
       // segment steps do.
       if (handing_over && state_next == ON && preload) begin
         tail_count <= 2'(PRELOAD_TAIL);

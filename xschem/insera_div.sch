@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 350 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 380 0 1 {name=l13 lab=VSS}
 T {opens the divider in shutdown; about 0.2 kOhm, under 0.1 % of the bottom leg} 60 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CFF W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CFF W=7.4 L=8.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l14 lab=FB}
 C {lab_pin.sym} 300 30 0 1 {name=l15 lab=VOUT}
 T {feed-forward, 60 fF: about 4/7 of the FB node capacitance with the amplifier input, so the division stays flat past both crossovers and through the wake-up ramp} 340 -10 0 0 0.2 0.2 {}

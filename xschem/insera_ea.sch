@@ -101,7 +101,7 @@ C {lab_pin.sym} 380 60 0 0 {name=l34 lab=VCASN}
 C {lab_pin.sym} 420 60 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 420 90 0 1 {name=l36 lab=CX}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MPA W=40 L=6 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MPA W=40 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,9 +109,9 @@ C {lab_pin.sym} 820 -330 0 1 {name=l37 lab=VIN}
 C {lab_pin.sym} 780 -300 0 0 {name=l38 lab=XA}
 C {lab_pin.sym} 820 -300 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 820 -270 0 1 {name=l40 lab=YA}
-T {wide-swing cascoded load mirror; the cascodes hold both mirror drains near VCASP + Vsg, which removes the systematic offset of a simple mirror. L=6 for 240 um2: the load is the largest offset term after the pair. L=8 and beyond put a pole at XA near the heavy-range crossover} 740 -370 0 0 0.2 0.2 {}
+T {wide-swing cascoded load mirror; the cascodes hold both mirror drains near VCASP + Vsg, which removes the systematic offset of a simple mirror. L=4: the load is the largest offset term after the pair, but L=6 already puts the XA pole near the heavy-range crossover at 0.5 mA (43 deg at ff_hot)} 740 -370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MPB W=40 L=6 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MPB W=40 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

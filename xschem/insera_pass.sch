@@ -197,11 +197,11 @@ C {lab_pin.sym} 820 200 0 1 {name=lpd3 lab=VSS}
 C {lab_pin.sym} 820 230 0 1 {name=lpd4 lab=VSS}
 T {about 100 kOhm: holds VOUT near VSS against pass leakage while the gate is tied, and barely loads a pre-charged output during the bias step} 860 190 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RPL W=2.85 L=56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RPL W=2.85 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 70 0 1 {name=lrp1 lab=VOUT}
 C {lab_pin.sym} 1000 130 0 1 {name=lrp2 lab=PLN}
 C {lab_pin.sym} 980 100 0 0 {name=lrp3 lab=VSS}
-T {preload 6.6 kOhm, 0.5 mA at 3.3 V} 1040 90 0 0 0.2 0.2 {}
+T {preload 16.5 kOhm, 0.2 mA at 3.3 V: at 0.5 mA its release in the light range overshot by 50 mV and held the amplifier at its rail for 15 us at 10 uA} 1040 90 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 250 0 0 {name=MPL W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

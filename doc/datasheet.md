@@ -38,7 +38,7 @@ then reached by the ordinary hand-over.
 | Step | Ticks | Action |
 |---|---|---|
 | Bias | 5 from EN | the bias starts with EN itself, then boost and range_hi rise |
-| Ramp | 1 | the pass gate is released and the first segment joins, with a 0.5 mA preload on VOUT |
+| Ramp | 1 | the pass gate is released and the first segment joins, with a 0.2 mA preload on VOUT |
 | Segments | 4 | the other four segments join, one a tick |
 | Boost | until the comparator trips, then 2 more (24 at most) | the amplifier tail and follower run at their boosted currents |
 | Settle | 4 | boost falls |
@@ -51,7 +51,7 @@ then reached by the ordinary hand-over.
   tick. Hand-over to heavy raises range_hi, waits 2 ticks and adds segments one to four, 4 ticks
   apart. The steps are spaced so that the loop can walk the pass gate to each new width, since the
   amplifier slews the gate at under 1 V/us at light loads.
-- The 0.5 mA preload is on from Ramp to the end of wake-up, and in a light wake-up until two ticks
+- The 0.2 mA preload is on from Ramp to the end of wake-up, and in a light wake-up until two ticks
   after range_hi falls. Hand-overs from On run without it, because switching it moves the output
   by more than the segment steps do.
 - PG falls only after the comparator has stayed low for 8 ticks, so a gate-driver pulse does not
