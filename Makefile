@@ -63,7 +63,8 @@ layout_plots: layout
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI. Rows missed
-# there are kept in doc/crossings.txt with the rest. A run that signoff cannot finish stops the target.
+# there (signoff sim exits with 1) are kept in doc/crossings.txt with the rest. A run that signoff
+# cannot finish (any other status) stops the target.
 CROSSING_CORNERS := ss_cold_5v5 ff_hot_3v8 ss_rc_low ff_rc_high tt_cold tt_hot
 CROSSING_BENCHES := insera:start insera:bias_out insera:dropout insera:loop_light insera:loop_heavy \
   insera:wake insera:pgcomp_check insera:pgcomp_start insera:ls_check insera:seq_smoke \
@@ -72,9 +73,11 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: netlists layout rtl
 	rm -rf build/crossings && mkdir -p build/crossings
-	echo $(CROSSING_RUNS) | tr ' ' '\n' | xargs -P 4 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
-	  signoff sim benches/crossings/$$1.toml $$2 --corner $$3 --samples 0 --out build/crossings/$$1.$$2.$$3 \
-	  >build/crossings/$$1.$$2.$$3.txt 2>&1 || echo "ERROR: signoff sim failed" >>build/crossings/$$1.$$2.$$3.txt'
+	echo $(CROSSING_RUNS) | tr ' ' '\n' | xargs -P 6 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
+	  log=build/crossings/$$1.$$2.$$3.txt; \
+	  signoff sim benches/crossings/$$1.toml $$2 --corner $$3 --samples 0 --out build/crossings/$$1.$$2.$$3 >$$log 2>&1; \
+	  status=$$?; if [ $$status -eq 1 ]; then echo "A row missed (exit status 1)." >>$$log; \
+	  elif [ $$status -ne 0 ]; then echo "ERROR: signoff sim ended with status $$status" >>$$log; fi'
 	{ echo "Written by make crossings: signoff sim, one bench at one corner a run, with the corners of"; \
 	  echo "benches/crossings/corners.toml. Every line that signoff printed is kept, misses too."; \
 	  for run in $(CROSSING_RUNS); do echo; echo "== $$run"; grep -v '^Not a sign-off' build/crossings/$$(echo $$run | tr : .).txt; done; } >doc/crossings.txt
@@ -85,13 +88,16 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # SIGN-OFF
-# Every configuration is run whole. SIGNOFF OPEN passes here, because its failures are all on the
+# Every configuration is run whole, the drawn blocks' beside the regulator's, whose longest benches
+# leave cores idle at their end. SIGNOFF OPEN passes here, because its failures are all on the
 # pending list, which is printed; SIGNOFF FAIL and ERROR stop the build.
 signoff: netlists layout rtl
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
-	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	@for config in $(CONFIGS); do \
+	  signoff run $$config >build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; cat $$log; \
+	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "Open items (signoff/pending):"; grep -v '^\s*$$' signoff/pending; exit $$status
 

@@ -47,8 +47,8 @@ that covers it.
    * - Heavy range at 10 uA just after a hand-over: the inner crossover falls below the outer one
        and the margin is near 30 deg.
      - medium
-     - Load-tracking bias, and a switched 0.5 mA preload (below, R2 case 2) while the heavy loop
-       may see a light load.
+     - Load-tracking bias, and a switched preload (below, R2 case 2) while the heavy loop may see
+       a light load during the wake-up.
      - Own row ``pm_heavy_light_loads`` (static, without the preload)
    * - VIN ramps with VDD18 missing or late: both pull-downs of a level shifter are off and the
        latch may settle high, so the regulator turns on with no EN.
@@ -65,8 +65,9 @@ that covers it.
    * - R2 case 2. A light-range wake-up at 10 uA runs the heavy loop at a very light load with
        about 18 deg of margin, and the output rings for microseconds.
      - high
-     - The sequencer switches a 0.5 mA preload onto VOUT from the ramp until the wake-up ends,
-       and in the light range until ``range_hi`` has fallen. The light-range wake-up is timed at
+     - The sequencer switches a preload onto VOUT from the ramp until the wake-up ends, and in
+       the light range until ``range_hi`` has fallen. It was 0.5 mA and is 0.2 mA since its
+       release overshot in the light range (design notes). The light-range wake-up is timed at
        10 uA to the last entry into the 2 % band.
      - Own row ``wake_light``
    * - R2 case 3. After RANGE rises the segments are added over about 1.1 us, and a 10 mA load
@@ -81,13 +82,16 @@ that covers it.
        times the gm of each input device.
      - high
      - Tail mirror 2:1 (boost fingers halved, so the boosted tail stays at 9 uA), input pair
-       W 40 L 2, load mirror L 6. The sigma is 10.8 mV at tt.
+       W 40 L 2. The sigma is 10.5 mV at tt with the blocks extracted.
      - ``vout_light_mismatch``, own rows ``vout_light_mismatch_corners`` and
        ``vout_heavy_mismatch_corners`` (30 samples at ss_cold and ff_hot)
    * - R3 case 2. A wake-up from a 2.5 V pre-charged output peaks at 3.53 V at ff_hot.
      - medium
-     - See the design notes and the pending list.
-     - Own row ``wake_precharged_peak``
+     - FB lags the boosted ramp where the feed-forward capacitor does not match the FB node
+       capacitance. It was enlarged with the input pair (133 fF). The peak is 3.64 V at ff_hot with
+       the blocks extracted. Three attempts are recorded in the pending list, and the row stays
+       there.
+     - Own rows ``wake_precharged`` and ``wake_precharged_peak``
    * - R3 case 3. The power-good comparator's output is high for 0.34 us while its bias starts,
        hidden only by the sequencer's timing.
      - medium

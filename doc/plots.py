@@ -27,7 +27,7 @@ def wake():
     axis.plot([t * 1e6 for t in time], vout, label="VOUT")
     axis.plot([t * 1e6 for t in time], enable, label="EN")
     axis.plot([t * 1e6 for t in time], good, label="PG")
-    axis.set(xlabel="time (us)", ylabel="V", title="Wake-up, heavy range, 1 mA, 2 nF, tt (schematic)")
+    axis.set(xlabel="time (us)", ylabel="V", title="Wake-up, heavy range, 1 mA, 2 nF, tt (four blocks extracted)")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="right")
     figure.tight_layout()
@@ -39,7 +39,7 @@ def load_step():
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot([t * 1e6 for t in time], vout)
     axis.set(xlabel="time (us)", ylabel="VOUT (V)", xlim=(15, 50),
-             title="Load step 0.5 to 10 mA and back, 100 ns edges, tt (schematic)")
+             title="Load step 0.5 to 10 mA and back, 100 ns edges, tt (four blocks extracted)")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "load_step_tt.png")
@@ -51,7 +51,7 @@ def loop():
         freq, (magnitude, degrees) = columns(RUNS / f"loop_heavy/spec/loop_heavy/tt_iload_{load}/loop.txt", 2)
         gain.semilogx(freq, magnitude, label=label)
         phase.semilogx(freq, degrees, label=label)
-    gain.set(ylabel="loop gain (dB)", title="Loop gain, heavy range, 2 nF, tt (schematic)", ylim=(-40, 110))
+    gain.set(ylabel="loop gain (dB)", title="Loop gain, heavy range, 2 nF, tt (four blocks extracted)", ylim=(-40, 110))
     phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)", ylim=(-270, 45))
     for axis in (gain, phase):
         axis.grid(True, which="both", alpha=0.3)

@@ -3,7 +3,7 @@
 Insera is a 3.3 V linear regulator IP for the floating high-side supply of a half-bridge gate
 driver, on SKY130 with its 5 V (g5v0d10v5) devices. It runs from the bootstrap capacitor (VIN,
 3.8 to 5.5 V above the switch node) and feeds the high-side driver and its 2 nF of decoupling. It
-sleeps at leakage level and wakes to a regulated output in 1.3 to 2.3 us, in a light range (to
+sleeps at leakage level and wakes to a regulated output in 1.0 to 2.4 us, in a light range (to
 1 mA) or a heavy range (to 10 mA).
 
 A PMOS-input folded-cascode error amplifier drives a segmented PMOS pass device through a PMOS
@@ -28,50 +28,60 @@ regulator and hands it between the ranges.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with estimated wire loads, SPICE
-above them), simulated in ngspice 45 with the kit's models by `signoff run signoff/insera.toml`
-through `.ci/run` on a clean clone of commit a1bbb6b (its spec/table.md). No block is drawn or
-extracted yet, so no figure is from a layout. The worst of
-tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff, 5.5 V, 125 C) is given where the row applies at
-every corner.
+The error amplifier, buffer, compensation capacitor and divider are drawn in Magic and simulated
+from their extracted netlists (capacitance only). The bias, pass device, comparator and level
+shifters are xschem schematics with estimated wire loads. Every figure below comes from
+`make signoff` (`signoff run` on every configuration in `signoff/`) on commit 13e60f6, read from
+build/signoff/insera/spec/values.csv. The worst of tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff,
+5.5 V, 125 C) is given where the row applies at every corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.283 to 3.299 V | reg_light, all corners |
-| vout_heavy (0.5 to 10 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.283 to 3.299 V | reg_heavy, all corners |
-| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.220 to 3.364 V | reg_light, tt, mean +-3 sigma |
-| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.239 to 3.346 V | reg_heavy, tt, mean +-3 sigma |
-| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 61.1 deg | loop_light, tt, 100 uA |
-| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 76.7 deg | loop_heavy, ss_cold, 10 mA |
-| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 211 mV | load_step, ff_hot |
-| wakeup (heavy, 1 mA) | at most 3.0 us | 2.29 us | wake, ss_cold |
-| dropout (10 mA) | at most 350 mV | 124 mV | dropout, ss_cold |
+| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.292 to 3.299 V | reg_light, all corners |
+| vout_heavy (0.5 to 10 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.292 to 3.299 V | reg_heavy, all corners |
+| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.264 to 3.327 V | reg_light, tt, mean +-3 sigma |
+| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.269 to 3.324 V | reg_heavy, tt, mean +-3 sigma |
+| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 58.5 deg | loop_light, tt, 100 uA |
+| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 60.7 deg | loop_heavy, ss_cold, 10 mA |
+| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 196 mV | load_step, ff_hot |
+| wakeup (heavy, 1 mA) | at most 3.0 us | 2.36 us | wake, ss_cold |
+| dropout (10 mA) | at most 350 mV | 99 mV | dropout, ss_cold |
 | ignd_light (no load) | at most 40 uA | 15.0 uA | iq, tt |
 | ignd_heavy (0.5 mA) | at most 150 uA | 120 uA | iq, tt |
 | ishdn | at most 2 uA | 0.19 uA | shdn, ff_hot |
-| bias_startup | at most 1.0 us | 0.48 us | start, ss_cold |
-| function_typical, function | at most 3 % | 0.46 % | func, ff_hot |
-| line_step (stretch) | at most 60 mV | 38.6 mV | line, tt |
-| psrr_100k (stretch) | at least 30 dB | 24.9 dB (missed) | psrr, ss_cold |
+| bias_startup | at most 1.0 us | 0.47 us | start, ss_cold |
+| function_typical, function | at most 3 % | 0.25 % | func, ff_hot |
+| line_step (stretch) | at most 60 mV | 19.3 mV | line, tt |
+| psrr_100k (stretch) | at least 30 dB | 39.3 dB | psrr, ss_cold |
 
-The real-number model, the sequencer's self-checking bench and its OpenROAD flow, the layouts and
-the planted faults are not built yet. They stand in `signoff/pending` with every row that is not
-met (two rows of the design review's own, and the stretch PSRR). `make test` prints that list.
+The design review's own rows are in `signoff/insera.toml`. Among them, the output spread under
+mismatch at ss_cold and ff_hot is 3.262 to 3.332 V (light) and 3.267 to 3.326 V (heavy), every
+hand-over moves the output by 28 mV or less, and the comparator stays low while its bias starts.
+Each drawn block's own configuration ends SIGNOFF PASS with zero DRC errors, an LVS match and its
+row on the block alone.
+
+The real-number model, the sequencer's self-checking bench and its OpenROAD flow, and two of the
+planted faults are not built yet. They stand in `signoff/pending` with the two rows that are not
+met: the heavy-configuration margin at 10 uA (16.6 deg) and the peak of a wake-up from a
+pre-charged output (3.64 V at ff_hot). `make test` prints that list.
 
 ## Use
 
-The checks need ngspice 45, xschem, Icarus Verilog, Python 3, GNU make and the sky130A kit under
-`$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose
+The checks need ngspice 45, xschem, Magic, Icarus Verilog, Python 3, GNU make and the sky130A kit
+under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-    make          # netlists, the sequencer image, and the whole circuit at tt
+    make          # netlists, layouts, the sequencer image, and the whole circuit at tt
     make test     # unit tests, the sequencer's directed test, and signoff run on every configuration
 
-`make plots` reruns three benches at tt and redraws the datasheet's plots.
+`make plots` reruns three benches at tt and redraws the datasheet's plots, and `make layout_plots`
+draws the layouts (it needs the klayout Python module). `make crossings` runs each block's shortest
+bench at the crossings of the specification's ranges and writes doc/crossings.txt.
 
 ## Documents
 
 - `doc/datasheet.md`: pins, operation, characteristics and plots.
 - `doc/design_review.rst`: the faults that the plan's reviews found, their fixes and the rows that cover them.
 - `doc/design_notes.md`: the failures met while designing, with cause and fix.
+- `doc/crossings.txt`: the last `make crossings` run, misses included.

@@ -70,28 +70,33 @@ then reached by the ordinary hand-over.
 ## Characteristics
 
 Worst figure over tt (5.0 V, 27 C), ss_cold (ss, 3.8 V, -40 C, high R and C) and ff_hot (ff, 5.5 V,
-125 C, low R and C) unless a corner is named. Load capacitance 2 nF.
+125 C, low R and C) unless a corner is named. Load capacitance 2 nF. The amplifier, buffer,
+compensation capacitor and divider are simulated from their extracted layouts, the rest from
+schematics. Every figure comes from `make signoff` on commit 13e60f6.
 
 | Parameter | Conditions | Figure | Limit | Bench |
 |---|---|---|---|---|
-| Output voltage | light, 10 uA to 1 mA, VIN 3.8 and 5.5 V | 3.283 to 3.299 V | 3.201 to 3.399 V | reg_light |
-| Output voltage | heavy, 0.5 to 10 mA, VIN 3.8 and 5.5 V | 3.283 to 3.299 V | 3.201 to 3.399 V | reg_heavy |
-| Output voltage, mismatch | light, 100 uA, tt, mean +-3 sigma of 30 samples | 3.220 to 3.364 V | 3.201 to 3.399 V | reg_light |
-| Output voltage, mismatch | heavy, 3 mA, tt, mean +-3 sigma of 30 samples | 3.239 to 3.346 V | 3.201 to 3.399 V | reg_heavy |
-| Phase margin | light, 10 uA, 100 uA, 1 mA | 61.1 deg | at least 45 deg | loop_light |
-| Phase margin | heavy, 0.5, 3, 10 mA | 76.7 deg | at least 45 deg | loop_heavy |
-| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 211 mV | at most 450 mV | load_step |
-| Wake-up time | EN to within 2 %, heavy, 1 mA | 2.29 us | at most 3.0 us | wake |
-| Wake-up time | EN to within 2 %, light, 10 uA | 2.27 us | | wake_light |
-| Wake-up peak | from a 2.5 V pre-charged output, heavy, 1 mA | 3.53 V (ff_hot) | | wake_precharged |
-| Dropout | 10 mA, output 1 % low, ss_cold | 124 mV | at most 350 mV | dropout |
+| Output voltage | light, 10 uA to 1 mA, VIN 3.8 and 5.5 V | 3.292 to 3.299 V | 3.201 to 3.399 V | reg_light |
+| Output voltage | heavy, 0.5 to 10 mA, VIN 3.8 and 5.5 V | 3.292 to 3.299 V | 3.201 to 3.399 V | reg_heavy |
+| Output voltage, mismatch | light, 100 uA, mean +-3 sigma of 30 samples, each corner | 3.262 to 3.332 V | 3.201 to 3.399 V | reg_light |
+| Output voltage, mismatch | heavy, 3 mA, mean +-3 sigma of 30 samples, each corner | 3.267 to 3.326 V | 3.201 to 3.399 V | reg_heavy |
+| Phase margin | light, 10 uA, 100 uA, 1 mA | 58.5 deg | at least 45 deg | loop_light |
+| Phase margin | heavy, 0.5, 3, 10 mA | 60.7 deg | at least 45 deg | loop_heavy |
+| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 196 mV | at most 450 mV | load_step |
+| Wake-up time | EN to within 2 %, heavy, 1 mA | 2.36 us | at most 3.0 us | wake |
+| Wake-up time | EN to within 2 %, light, 10 uA | 2.33 us | | wake_light |
+| Wake-up time | from a 2.5 V pre-charged output, heavy, 1 mA | 2.40 us | | wake_precharged |
+| Wake-up peak | from a 2.5 V pre-charged output, heavy, 1 mA | 3.64 V (ff_hot) | | wake_precharged |
+| Hand-over excursion | either way, 10 uA, 300 uA, 1 mA | 27.5 mV | | handover |
+| Dropout | 10 mA, output 1 % low, ss_cold | 99 mV | at most 350 mV | dropout |
 | Ground current | light, no load, tt | 15.0 uA | at most 40 uA | iq |
 | Ground current | heavy, 0.5 mA, tt | 120 uA | at most 150 uA | iq |
 | Shutdown current | ff_hot | 0.19 uA | at most 2 uA | shdn |
 | Output in shutdown | unloaded, ff_hot | 15 mV | | shdn |
-| Bias start-up | to 90 % of its current | 0.48 us | at most 1.0 us | start |
-| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 38.6 mV | at most 60 mV (stretch) | line |
-| PSRR | 100 kHz, heavy, 3 mA | 24.9 dB | at least 30 dB (stretch, missed) | psrr |
+| Bias start-up | to 90 % of its current | 0.47 us | at most 1.0 us | start |
+| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 19.3 mV | at most 60 mV (stretch) | line |
+| PSRR | 100 kHz, heavy, 3 mA | 39.3 dB | at least 30 dB (stretch) | psrr |
+| Power-good trip | falling, against 93 % of 3.3 V at the tap | -1.1 mV | | pgcomp_check |
 
 ## Plots
 
@@ -103,12 +108,35 @@ These PNG files are made by `doc/plots.py` from the runs of `make plots`.
 
 ![Loop gain](loop_heavy_tt.png)
 
+## Layout
+
+The error amplifier, buffer, compensation capacitor and divider are drawn by one Magic script each
+(layout/), from the kit's device generators. The PNG files are made by `doc/layout_plots.py`
+(`make layout_plots`). The regulator's rows are simulated with their
+extracted netlists (capacitance only), and the bias, pass device, comparator and level shifters as
+schematics.
+
+| Block | Area | Matching |
+|---|---|---|
+| insera_ea | 11,160 um2 | input pair in two rows ABBA over BAAB, load, tail and sink mirrors interdigitated, dummies at every row end, PMOS and NMOS guard rings |
+| insera_buf | 3,770 um2 | follower mirror in one row, dummy A B B A dummy, follower in its own well on DRV |
+| insera_cc | 4,340 um2 | eight 11 x 11 um MIM units ringed by 16 dummies, bottom plates on VOUT |
+| insera_div | 2,550 um2 | 110 units in three rows with end dummies, each leg centred on the array's centre unit |
+
+![Error amplifier](layout_ea.png)
+
+![Buffer](layout_buf.png)
+
+![Compensation capacitor](layout_cc.png)
+
+![Divider](layout_div.png)
+
 ## Limits of this release
 
-- The output sits 1 to 17 mV below 3.3 V over line, load and corners.
-- In the heavy configuration at 10 uA the loop margin is 22 to 29 deg. The heavy range is specified
-  from 0.5 mA, and the preload covers the wake-up and hand-overs.
-- A wake-up from a 2.5 V pre-charged output peaks at 3.53 V at ff_hot.
-- PSRR at 100 kHz (a stretch goal) is 25 to 29 dB.
-- Ground current in the heavy range at 0.5 mA is 120 uA at tt and 191 uA at ff_hot, since the bias
-  currents rise with temperature.
+- The output sits 1 to 8 mV below 3.3 V over line, load and corners.
+- In the heavy configuration at 10 uA the loop margin is 17 to 21 deg. The heavy range is specified
+  from 0.5 mA, the preload covers the wake-up, and a hand-over at 10 uA moves the output by 22 mV
+  or less.
+- A wake-up from a 2.5 V pre-charged output peaks at 3.64 V at ff_hot.
+- The amplifier's DC gain is 54 dB at ff_hot (73 dB at tt), where the output-side load cascode
+  leaves saturation.

@@ -63,6 +63,21 @@ runs of the schematic at the corner named.
      10.2 mV, with wake-up at ff_hot 2.63 us from the pair's capacitance on TAIL and FB;
   6. as 5 with the pair at W 40 L 2: 10.8 mV (tt), 12.1 mV (ss_cold), 9.9 mV (ff_hot), light margin
      60.8 deg and heavy 61.8 deg at tt, wake-up 1.56 to 2.22 us. Kept.
+- **Load mirror length and the heavy margin.** The L 6 load of the kept variant put the XA mirror
+  pole near the heavy-range crossover at 0.5 mA. At ff_hot the margin there was 43.4 deg on the
+  schematic and 36.8 deg with the four blocks extracted, which the first runs at tt had not shown.
+  The load is back at L 4. With the blocks extracted the margin is 63 deg at ff_hot and 0.5 mA, and
+  the light-range sigma 11.4 mV at tt.
+- **Feed-forward capacitor after the pair grew.** The W 40 pair doubled the gate capacitance on FB,
+  and the 64 fF feed-forward capacitor no longer matched it. FB lagged the boosted ramp, and a
+  wake-up from a pre-charged output took 3.18 us at ff_hot with a 3.81 V peak, extracted. At 151 fF
+  the time was 1.70 us and the peak 3.59 V, at 133 fF (the largest MIM that fits beside the
+  divider array) 1.88 us and 3.64 V. The heavy margin at 10 mA stays at 61 deg or more at 133 fF;
+  with 200 fF it fell to 44.8 deg at tt, since FB then rises above 4/11 of VOUT near the crossover.
+- **Preload release in the light range.** With the blocks extracted, the light-range wake-up at
+  10 uA took 7.6 us at tt. Releasing 0.5 mA two ticks after range_hi fell lifted the output 52 mV,
+  the amplifier's output went to its rail, and at 10 uA the output needed about 15 us to come back.
+  The preload is 0.2 mA now, and the same wake-up takes 1.69 us.
 - **Hand-over dips.** With 300 uA in the light range each hand-over to light pulled the output
   75 mV down (104 mV before the amplifier change). The handover bench, which drives the controls as
   the sequencer does, showed two causes. Removing a segment each tick shrinks the pass width 16
@@ -71,8 +86,8 @@ runs of the schematic at the corner named.
   in the heavy configuration. With the preload alone the dip was 28 mV, with the segments alone
   38 mV. At 10 uA the preload leaving after a hand-over to heavy left the heavy loop ringing
   (128 mV). The sequencer now spaces the segment steps 4 ticks apart and runs hand-overs from On
-  without the preload. The excursion is 9 to 26 mV at 10 uA, 300 uA and 1 mA at the three corners,
-  both ways.
+  without the preload. On the schematic the excursion was 9 to 26 mV at 10 uA, 300 uA and 1 mA at
+  the three corners, both ways, and 14 to 28 mV with the four blocks extracted.
 - **Comparator output during bias start-up.** With PGT at 0 V the comparator's output went high
   for about 0.34 us while the bias started, and only the sequencer's timing hid it. The second
   stage's pull-up took its bias at once, while the first stage's output charged from 1 uA. Its gate
@@ -82,8 +97,8 @@ runs of the schematic at the corner named.
 - **Heavy range at 10 uA.** At 10 uA in the heavy configuration the outer crossover (tail of 1 uA)
   lies above the inner one (gm of the pass device about 0.25 mS with C1 of 1 pF), and the margin
   is 22 to 29 deg over the corners. The heavy range is specified from 0.5 mA. The sequencer switches a 0.5 mA
-  preload on during wake-up. A hand-over at 10 uA moves the output by 12 mV or less without it
-  (handover bench). The static row stays a listed miss.
+  preload on during wake-up. A hand-over at 10 uA moves the output by 22 mV or less without it
+  (handover bench, blocks extracted). The static row stays a listed miss.
 - **Pull-down out of the model range.** The first VOUT pull-down used L 40 um, beyond the largest
   g5v0d10v5 bin (L 20 um). It is W 0.5 um and L 20 um.
 
@@ -98,6 +113,19 @@ runs of the schematic at the corner named.
   (mismatched input counts), so each wake-up case has its own deck.
 - **Stale netlists.** xschem exits with status 10 and a partial netlist when a cell's symbol lacks a
   pin of its schematic. make now deletes the target on error.
+- **Driver pulses after shutdown.** In func the 0.3 nC pulses went on after EN fell and pulled the
+  discharged output to -0.3 V. The driver now stops before EN falls, as a real one does.
+- **Regulation benches.** reg_light and reg_heavy spent 20 us on each load, and their 180 mismatch
+  runs took most of the CI time. At ss_cold and ff_hot the output 8 us after a step is within
+  0.5 mV of its value 18 us after it, so each load now lasts 10 us.
+- **Neighbour cells in block benches.** xschem comments out the .subckt line of its top cell, and
+  signoff restores it only for the cells of the configuration. The block benches wrap each
+  neighbour's netlist in a .subckt of their own.
+- **DC sweeps of the amplifier.** ngspice's HSPICE mode re-solves every sweep point from scratch,
+  and without `.options itl1=1000` some points fell back to gmin stepping and one corner took
+  minutes longer.
+- **Layout of the divider.** 110 units cannot put the 3-unit leg's centroid on a full grid, so the
+  array is 3 x 37 with a dummy at the centre unit, and every leg is centred on it.
 
 ## Bias generator
 
@@ -131,3 +159,14 @@ runs of the schematic at the corner named.
   the last known level of each input.
 - **Registers unknown before the first clock.** An EN that starts at 0 gives no reset edge. The
   wrapper's inputs start at X, so the first 0 on EN is a reset edge.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench, with the loop and wake-up benches, at six
+crossings of the specification's ranges (doc/crossings.txt). Every row held except these:
+- **Bias start-up on a slow ramp, cold, 5.5 V.** The start bench's 100 us VIN ramp case reads
+  3.67 us at ss, -40 C, 5.5 V. The core runs early (2.6 uA at 2.7 V), but at -40 C its current
+  still rises by 11 % between 4.95 and 5.5 V, and the case compares it with the current at 5.5 V.
+  It stays on the pending list.
+- **Heavy configuration at 10 uA.** 12 to 22 deg, as at the three corners (pending).
+- **Amplifier gain at ff and 5.5 V.** 56.4 dB at 27 C, a stretch row, as at ff_hot (pending).
