@@ -58,12 +58,12 @@ set num_threads=1
 save v(vin) v(fb) v(vref) v(out) v(drv) v(pass_gate)
 
 * coarse sweep, then a fine one around the crossing
-dc vfb 1.18 1.22 400u
+dc vfb 1.18 1.22 1m
 let error = v(drv) - v(pass_gate)
 meas dc fb_coarse find v(fb) when error=0
-let low = fb_coarse - 0.5m
-let high = fb_coarse + 0.5m
-dc vfb $&low $&high 5u
+let low = fb_coarse - 1.2m
+let high = fb_coarse + 1.2m
+dc vfb $&low $&high 30u
 let error = v(drv) - v(pass_gate)
 let slope = deriv(v(out))
 meas dc fb_cross find v(fb) when error=0

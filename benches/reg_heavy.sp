@@ -19,7 +19,7 @@ il vout 0 pwl(0 0.5m 10u 0.5m 10.1u 3m 20u 3m 20.1u 10m)
 .control
 set num_threads=1
 save v(vout)
-tran 20n 30u
+tran 100n 30u
 meas tran v_0m5 avg v(vout) from=8u to=10u
 meas tran v_3m avg v(vout) from=18u to=20u
 meas tran v_10m avg v(vout) from=28u to=30u

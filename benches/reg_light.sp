@@ -19,7 +19,7 @@ il vout 0 pwl(0 10u 10u 10u 10.1u 100u 20u 100u 20.1u 1m)
 .control
 set num_threads=1
 save v(vout)
-tran 20n 30u
+tran 100n 30u
 meas tran v_10u avg v(vout) from=8u to=10u
 meas tran v_100u avg v(vout) from=18u to=20u
 meas tran v_1m avg v(vout) from=28u to=30u

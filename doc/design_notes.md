@@ -124,6 +124,11 @@ runs of the schematic at the corner named.
 - **DC sweeps of the amplifier.** ngspice's HSPICE mode re-solves every sweep point from scratch,
   and without `.options itl1=1000` some points fell back to gmin stepping and one corner took
   minutes longer.
+- **CI time.** The first whole run with the blocks extracted took 32 minutes on a clean clone. The
+  regulation benches now take steps of up to 100 ns (the same figures to 0.01 mV at tt, in half
+  the time), the amplifier's offset sweep uses 1 mV and then 30 uV steps (39 s at tt instead of
+  about 3 minutes, offset 0.04 mV and gain 1 dB from the finer sweep), and the longest benches are
+  listed first so that the mismatch samples fill the cores around them.
 - **Layout of the divider.** 110 units cannot put the 3-unit leg's centroid on a full grid, so the
   array is 3 x 37 with a dummy at the centre unit, and every leg is centred on it.
 
