@@ -27,9 +27,9 @@ rpre pre 0 1k
 * diodes sized as the mirrors that take them in the amplifier and the comparator.
 xbias vin 0 en range boost isns itail isink ifol icmp vcasn vcasp insera_bias
 rsns vin isns {(vdd - 0.7) / 4u}
-xtail itail itail vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2
-xsink isink isink 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 nf=8
-xcmp icmp icmp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+xtail itail itail vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink isink isink 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xcmp icmp icmp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BUFFER
 * OUT steps 100 mV down at 1 us and back up at 3 us, with 10 ns edges, through 10 kOhm.

@@ -28,7 +28,7 @@ rboost boost 0 1k
 * width. ICMP is loaded by a diode like the comparator's mirror.
 rsns vin isns {({vdd} - 0.7) / 0.4u}
 xbias vin 0 en range boost isns itail isink ifol icmp vcasn vcasp insera_bias
-xmcmp icmp icmp vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1
+xmcmp icmp icmp vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AMPLIFIER WITH ITS LOADS
 xref vref 0 reference
@@ -46,7 +46,7 @@ xbuf vin 0 out drv ifol gate range insera_buf
 * pass device's threshold. A diode of the sense finger's size at its 0.4 uA gives that level at
 * every corner, and the operating level of OUT is the one at which DRV meets it. That is about
 * VIN - 1.7 V at tt, and it follows both the pass device and the follower over the corners.
-xmrep pass_gate pass_gate vin vin sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 nf=1
+xmrep pass_gate pass_gate vin vin sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 rrep pass_gate 0 {({vdd} - 1.1) / 0.4u}
 
 * In the HSPICE mode of the sign-off runs ngspice solves every sweep point as a new operating
