@@ -10,7 +10,7 @@ XSCHEM_RC := xschem/xschemrc
 
 include rtl/rtl.mk
 
-.PHONY: all tools netlists layout func plots layout_plots crossings unit signoff test clean
+.PHONY: all tools netlists layout func plots layout_plots crossings seq_flow seq_sim timing unit signoff test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -50,11 +50,26 @@ func: netlists rtl
 
 # DATASHEET PLOTS
 # The PNG files in doc/ are made by doc/plots.py from these runs.
-plots: netlists rtl
+plots: netlists layout rtl
 	signoff sim signoff/insera.toml wake --corner tt --samples 0 --out build/plots/wake
 	signoff sim signoff/insera.toml load_step --corner tt --samples 0 --out build/plots/load_step
 	signoff sim signoff/insera.toml loop_heavy --corner tt --samples 0 --at iload=5e-4,3e-3,1e-2 --out build/plots/loop_heavy
+	signoff sim signoff/insera.toml loop_light --corner tt --samples 0 --at iload=1e-5,1e-4,1e-3 --out build/plots/loop_light
+	signoff sim signoff/insera.toml line --corner tt --samples 0 --out build/plots/line
+	signoff sim signoff/insera.toml psrr --corner tt --samples 0 --out build/plots/psrr
+	signoff sim signoff/insera.toml dropout --corner ss_cold --samples 0 --out build/plots/dropout
 	python3 doc/plots.py
+
+# TIMING DIAGRAM
+# doc/timing.png is made by doc/timing_diagram.py from this run of the real-number model.
+TIMING_SOURCES := doc/timing_tb.sv rtl/insera_seq.sv rtl/insera_ldo_model.sv
+
+timing:
+	@command -v iverilog >/dev/null || { echo "make: iverilog is not on PATH"; exit 1; }
+	mkdir -p build/timing
+	iverilog -g2012 -Wall -s timing_tb -o build/timing/timing_tb.vvp $(TIMING_SOURCES)
+	vvp -n build/timing/timing_tb.vvp +trace=build/timing/trace.txt
+	python3 doc/timing_diagram.py
 
 # The layout PNG files in doc/ are made by doc/layout_plots.py, which needs the klayout module.
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
@@ -82,6 +97,18 @@ crossings: netlists layout rtl
 	  echo "benches/crossings/corners.toml. Every line that signoff printed is kept, misses too."; \
 	  for run in $(CROSSING_RUNS); do echo; echo "== $$run"; grep -v '^Not a sign-off' build/crossings/$$(echo $$run | tr : .).txt; done; } >doc/crossings.txt
 	! grep -q '^ERROR' doc/crossings.txt
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow on insera_seq at the slow and fast corners, outside signoff, into build/seq_flow.
+seq_flow:
+	bash benches/seq_flow.sh
+
+# SEQUENCER BENCH
+# The testbench around the model and the reset test, outside signoff, into build/seq_sim.
+seq_sim:
+	mkdir -p build
+	set -o pipefail; bash benches/seq_sim.sh | tee build/seq_sim.log
+	@grep -q '^failures = 0$$' build/seq_sim.log && grep -q '^unknown_outputs = 0$$' build/seq_sim.log
 
 # OWN MEASUREMENT CODE
 unit:

@@ -27,5 +27,6 @@ meas tran t_drop when v(vout)=v_limit fall=1
 meas tran v_in_drop find v(vin) at=t_drop
 let dropout = (v_in_drop - v_limit) * 1e3
 echo "dropout = $&dropout"
+wrdata wave.txt v(vin) v(vout)
 .endc
 .end

@@ -24,7 +24,7 @@ il_h vout_h 0 3m
 
 .control
 set num_threads=1
-save v(vout_l) v(vout_h)
+save v(vin) v(vout_l) v(vout_h)
 tran 20n 110u
 meas tran v_light avg v(vout_l) from=25u to=30u
 meas tran v_heavy avg v(vout_h) from=25u to=30u
@@ -40,5 +40,6 @@ let excursion_light = ((rise_light gt fall_light) * rise_light + (rise_light le 
 let excursion_heavy = ((rise_heavy gt fall_heavy) * rise_heavy + (rise_heavy le fall_heavy) * fall_heavy) * 1e3
 echo "excursion = $&excursion_light"
 echo "excursion = $&excursion_heavy"
+wrdata wave.txt v(vin) v(vout_l) v(vout_h)
 .endc
 .end

@@ -18,5 +18,6 @@ ac dec 20 10 100meg
 let rejection = -db(v(vout))
 meas ac psrr_100k find rejection at=100k
 meas ac psrr_1k find rejection at=1k
+wrdata psrr.txt rejection
 .endc
 .end

@@ -9,7 +9,8 @@ xvin vin 0 bootstrap
 vdd18 vdd18 0 {vdd18}
 xref vref 0 reference
 xclk clk 0 clock
-ven en_src 0 pwl(0 0 1u 0 1.002u {vdd18})
+* EN rises 4 ns after a clock edge, which it just misses, so the wake-up waits for the next one.
+ven en_src 0 pwl(0 0 1.005u 0 1.007u {vdd18})
 ren en_src en 1k
 rrange range 0 1k
 xdut vin 0 vout vref vdd18 en range clk pg insera_ldo

@@ -32,7 +32,7 @@ module insera_seq (
   logic [4:0] count;                  // ticks spent in the present state
   logic [4:0] wake_count;             // ticks since the start of Ramp
   logic [1:0] tail_count;
-  logic [2:0] low_count;
+  logic [$clog2(PG_FILTER)-1:0] low_count;
 
   // BIAS ENABLE
   assign bias_en = EN;

@@ -99,6 +99,16 @@ runs of the schematic at the corner named.
   is 22 to 29 deg over the corners. The heavy range is specified from 0.5 mA. The sequencer switches a 0.5 mA
   preload on during wake-up. A hand-over at 10 uA moves the output by 22 mV or less without it
   (handover bench, blocks extracted). The static row stays a listed miss.
+- **Heavy configuration at 10 uA, three attempts.** Each was run on the schematic buffer at tt with
+  loop_heavy at 10 uA, 100 uA and 10 mA, and none was kept:
+  1. the heavy part of C1 cut from 0.8 to 0.39 pF (W 14 L 14): 22.0 deg at 10 uA, 64.9 deg at
+     100 uA, 56.1 deg at 10 mA;
+  2. the heavy tail base cut from 0.8 to 0.3 uA (MTH W 1.5): 21.0 deg at 10 uA, 52.6 deg at 100 uA,
+     62.2 deg at 10 mA;
+  3. both: 26.9 deg at 10 uA, 71.3 deg at 100 uA, 56.8 deg at 10 mA.
+  At 10 uA the pass device's gm is too small for the inner crossover to clear the outer one even with
+  the smaller C1 and tail, and both cuts take margin from the 10 mA end. The row stays a listed miss
+  at 16.6 deg (blocks extracted).
 - **Pull-down out of the model range.** The first VOUT pull-down used L 40 um, beyond the largest
   g5v0d10v5 bin (L 20 um). It is W 0.5 um and L 20 um.
 
@@ -164,6 +174,35 @@ runs of the schematic at the corner named.
   the last known level of each input.
 - **Registers unknown before the first clock.** An EN that starts at 0 gives no reset edge. The
   wrapper's inputs start at X, so the first 0 on EN is a reset edge.
+
+## Real-number model and its benches
+
+- **Wake-up benches on a clock edge.** EN and the clock both crossed mid-supply at 1.001 us, and the
+  sequencer counted that edge, which is the shortest wake-up an asynchronous EN can get. EN now
+  rises 4 ns after an edge, which it misses, so the wake-up waits a tick longer (about 0.12 us) as
+  the slowest phase does. The model's testbench uses the same phase.
+- **Model parameters not read.** Icarus's `$fscanf` leaves a `string` variable empty, so no name
+  matched, vvp printed an operand-width error and still exited 0, and the model ran with its typical
+  values at every corner. Names are now read into a vector, the model prints how many parameters it
+  read, and the model bench fails unless the count is the file's.
+- **Gate delay from the wrong block run.** The first gate deck held VOUT at 0 V with the bias on for
+  3 us and gave 0.52 us. The ramp start depends on how long the bias and boost have run (boost a
+  tick early moved it by 0.12 us), and a plain 1 mA sink pulled the unpowered output below VSS, which
+  cost another 0.24 us. The deck now drives the controls with the sequencer's timing from EN, loads
+  the output with the wake-up bench's fading sink, and takes the delay to the start of a ramp at the
+  boosted slew through the output's 2 V point, which holds the first fast part of the ramp. The
+  model then reaches 2 V within 10 ns of the transistors at tt.
+- **Settling too slow in the model.** With the 1 mA time constant the model approached its final
+  value about 0.1 us late. During the ramp the pass device carries about 11 mA and the load-tracking
+  bias speeds the loop, so the heavy-range time constant now follows the pass current between its
+  1 mA and 10 mA values. With this and the gate deck above, the model's output stays within 0.06 V
+  of the transistors' from 2.3 us on at tt.
+- **Deglitch stimulus lost its reach.** The sequencer bench stepped load drops of 20 to 80 mA over
+  16 ticks to make comparator runs of 7 and 8 samples. With the block-run values as the model's
+  typical parameters the loop supplied those drops before the comparator's delay ran out, and the
+  bench failed on its own coverage check. The drops are now 400 mA, beyond the pass device, and step
+  in length by one tick. The model's loop current is also held at the pass device's limit, as the
+  amplifier saturates there, so a drop no longer winds it up.
 
 ## Crossings
 
