@@ -43,7 +43,7 @@ rs4 s4_src s4 1k
 .control
 set num_threads=1
 save v(vout) v(slew) v(gate)
-tran 2n 6u
+tran 5n 6u
 meas tran sr find v(slew) at=1u
 meas tran t_mid when v(vout)=2.0 rise=1 from=1.6u
 let t_gate = t_mid - 2.0 / sr - 1.627u

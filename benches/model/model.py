@@ -97,7 +97,8 @@ def figures(run):
 
 
 def parameters(env):
-    """Block runs: bias, loop in each configuration, hand-over, pass device, comparator, gate."""
+    """Block runs, side by side: bias, loop in each configuration, hand-over, pass device,
+    comparator, then the gate with the slew run's rate."""
     decks = {
         "bias": ("t_bias",),
         "slew": ("sr_boost", "sr_normal", "tau_heavy", "tau_heavy_10m", "rload_heavy", "vreg_heavy"),
@@ -106,12 +107,13 @@ def parameters(env):
         "pass": tuple(f"r_seg{k}" for k in range(5)),
         "pgcomp": ("v_pg_fall", "v_pg_rise", "t_cmp"),
     }
-    found = {}
-    for name, wanted in decks.items():
-        found.update(figures(simulate(BENCH / f"{name}.sp", env, wanted=wanted)))
+    runs = {name: simulate(BENCH / f"{name}.sp", env, wanted=wanted) for name, wanted in decks.items()}
+    found = figures(runs.pop("slew"))
 
     # The gate delay is taken to the start of a ramp at the boosted slew
-    found.update(figures(simulate(BENCH / "gate.sp", env, {"sr_boost": found["sr_boost"]}, ("t_gate",))))
+    gate = simulate(BENCH / "gate.sp", env, {"sr_boost": found["sr_boost"]}, ("t_gate",))
+    for run in (*runs.values(), gate):
+        found.update(figures(run))
 
     return {
         "T_BIAS": found["t_bias"],
@@ -153,12 +155,12 @@ def model_wake(env, values):
     if f"insera_ldo_model: {len(values)} parameters from" not in output:
         fail(f"the model did not read the {len(values)} parameters, see {folder / 'run.log'}")
     times, vout = read_wave(folder / "wave.txt")
-    return wake_time(times, vout, T_ENABLE, 10e-6, 12e-6)
+    return wake_time(times, vout, T_ENABLE, 5e-6, 6e-6)
 
 
 def main():
     env = environment()
-    circuit = simulate(ROOT / "benches/wake.sp", env, wanted=("t_wake",))
+    circuit = simulate(BENCH / "wake.sp", env, wanted=("t_wake",))
     try:
         values = parameters(env)
         t_model = model_wake(env, values) * 1e6

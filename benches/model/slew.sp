@@ -29,7 +29,7 @@ il vout 0 pwl(0 1m 22u 1m 22.1u 0.5m 25u 0.5m 25.1u 10m)
 .control
 set num_threads=1
 save v(vout)
-tran 2n 30u
+tran 5n 30u
 meas tran t_boost_low when v(vout)=2.0 rise=1 from=4u
 meas tran t_boost_high when v(vout)=2.8 rise=1 from=4u
 meas tran t_normal_low when v(vout)=2.0 rise=1 from=13u

@@ -30,7 +30,7 @@ module wake_tb;
     if (!$value$plusargs("wave=%s", path)) $fatal(1, "wake_tb: +wave=FILE is missing");
     wave = $fopen(path, "w");
     if (wave == 0) $fatal(1, "wake_tb: cannot write %s", path);
-    repeat (2401) begin
+    repeat (1201) begin
       $fdisplay(wave, "%.4e %.6f", $realtime * 1e-9, VOUT);
       #5;
     end
