@@ -43,7 +43,8 @@ that covers it.
        rate.
      - medium
      - PG falls only after 8 ticks of a low comparator.
-     - Own row ``pg_glitch`` in ``func``
+     - Own row ``pg_glitch`` in ``func``, and ``sequencer_bench``, whose testbench counts the low
+       samples before PG falls (planted fault ``pg_filter_short``)
    * - Heavy range at 10 uA just after a hand-over: the inner crossover falls below the outer one
        and the margin is near 30 deg.
      - medium

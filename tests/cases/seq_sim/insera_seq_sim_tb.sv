@@ -14,7 +14,7 @@ module insera_seq_sim_tb;
   // STEP TABLE AND LIMITS
   localparam real     VOUT_LOW       = 3.201;    // 3.3 V within 3 %
   localparam real     VOUT_HIGH      = 3.399;
-  localparam realtime WAKE_LIMIT     = 3000.0;   // ns from EN to PG
+  localparam realtime WAKE_LIMIT     = 3000.0;   // ns from EN to the output within 2 %
   localparam int      RAMP_EDGE      = 5;        // 5th rising edge after EN
   localparam int      BOOST_TIMEOUT  = 24;       // ticks from Ramp
   localparam int      SETTLE_TICKS   = 4;
@@ -330,10 +330,20 @@ module insera_seq_sim_tb;
              pg_rise, edge_time[en_tick + pg_rise] - en_time);
     if (vout_sample[en_tick + pg_rise] < VOUT_LOW || vout_sample[en_tick + pg_rise] > VOUT_HIGH)
       fail($sformatf("%s: PG rose with the output at %.4f V", what, vout_sample[en_tick + pg_rise]));
-    if (timed && edge_time[en_tick + pg_rise] - en_time > WAKE_LIMIT)
-      fail($sformatf("%s: PG rose %0.0f ns after EN, limit %0.0f ns", what,
-                     edge_time[en_tick + pg_rise] - en_time, WAKE_LIMIT));
     expect_regulated({what, " after PG"}, en_tick + pg_rise, en_tick + last);
+
+    // The wake-up limit is on the output, within 2 % of its final value from 3 us after EN on.
+    // PG follows later, through the comparator's delay, its synchroniser and Settle.
+    if (timed)
+      for (int edge_index = 1; edge_index <= last; edge_index++)
+        if (edge_time[en_tick + edge_index] - en_time >= WAKE_LIMIT
+            && (vout_sample[en_tick + edge_index] < 0.98 * vout_sample[en_tick + last]
+                || vout_sample[en_tick + edge_index] > 1.02 * vout_sample[en_tick + last])) begin
+          fail($sformatf("%s: the output is %.4f V on edge %0d, %0.0f ns after EN, outside 2 %% of %.4f V",
+                         what, vout_sample[en_tick + edge_index], edge_index,
+                         edge_time[en_tick + edge_index] - en_time, vout_sample[en_tick + last]));
+          break;
+        end
   endtask
 
   // PG FILTER CHECK

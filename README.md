@@ -3,7 +3,7 @@
 Insera is a 3.3 V linear regulator IP for the floating high-side supply of a half-bridge gate
 driver, on SKY130 with its 5 V (g5v0d10v5) devices. It runs from the bootstrap capacitor (VIN,
 3.8 to 5.5 V above the switch node) and feeds the high-side driver and its 2 nF of decoupling. It
-sleeps at leakage level and wakes to a regulated output in 1.0 to 2.4 us, in a light range (to
+sleeps at leakage level and wakes to a regulated output in 1.2 to 2.7 us, in a light range (to
 1 mA) or a heavy range (to 10 mA).
 
 A PMOS-input folded-cascode error amplifier drives a segmented PMOS pass device through a PMOS
@@ -30,10 +30,11 @@ regulator and hands it between the ranges.
 
 The error amplifier, buffer, compensation capacitor and divider are drawn in Magic and simulated
 from their extracted netlists (capacitance only). The bias, pass device, comparator and level
-shifters are xschem schematics with estimated wire loads. Every figure below comes from
-`make signoff` (`signoff run` on every configuration in `signoff/`) on commit 13e60f6, read from
-build/signoff/insera/spec/values.csv. The worst of tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff,
-5.5 V, 125 C) is given where the row applies at every corner.
+shifters are xschem schematics with estimated wire loads. The sequencer is SystemVerilog,
+co-simulated in ngspice through d_cosim, and hardened by the kit's stock OpenROAD flow. Every
+figure below comes from `make signoff` (`signoff run` on every configuration in `signoff/`) on
+commit 2b28bb3, read from build/signoff/insera/spec/values.csv. The worst of tt, ss_cold (ss,
+3.8 V, -40 C) and ff_hot (ff, 5.5 V, 125 C) is given where the row applies at every corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -44,44 +45,61 @@ build/signoff/insera/spec/values.csv. The worst of tt, ss_cold (ss, 3.8 V, -40 C
 | pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 58.5 deg | loop_light, tt, 100 uA |
 | pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 60.7 deg | loop_heavy, ss_cold, 10 mA |
 | undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 196 mV | load_step, ff_hot |
-| wakeup (heavy, 1 mA) | at most 3.0 us | 2.36 us | wake, ss_cold |
+| wakeup (heavy, 1 mA) | at most 3.0 us | 2.42 us | wake, ss_cold |
 | dropout (10 mA) | at most 350 mV | 99 mV | dropout, ss_cold |
 | ignd_light (no load) | at most 40 uA | 15.0 uA | iq, tt |
 | ignd_heavy (0.5 mA) | at most 150 uA | 120 uA | iq, tt |
 | ishdn | at most 2 uA | 0.19 uA | shdn, ff_hot |
 | bias_startup | at most 1.0 us | 0.47 us | start, ss_cold |
 | function_typical, function | at most 3 % | 0.25 % | func, ff_hot |
+| model_wakeup (model against transistors) | at most 15 % | 3.75 % | model, ff_hot |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | seq_sim |
+| sequencer_setup, sequencer_hold (8 MHz, 5 % derate) | at least 0 ns | 102.5 ns, 0.148 ns | seq_flow, slow and fast |
+| sequencer_route | 0 | 0 | seq_flow |
 | line_step (stretch) | at most 60 mV | 19.3 mV | line, tt |
 | psrr_100k (stretch) | at least 30 dB | 39.3 dB | psrr, ss_cold |
 
 The design review's own rows are in `signoff/insera.toml`. Among them, the output spread under
 mismatch at ss_cold and ff_hot is 3.262 to 3.332 V (light) and 3.267 to 3.326 V (heavy), every
-hand-over moves the output by 28 mV or less, and the comparator stays low while its bias starts.
-Each drawn block's own configuration ends SIGNOFF PASS with zero DRC errors, an LVS match and its
-row on the block alone.
+hand-over moves the output by 28 mV or less, the comparator stays low while its bias starts, and
+the model's own wake-up time is at most 2.41 us (ss_cold). Each drawn block's own configuration ends
+SIGNOFF PASS with zero DRC errors, an LVS match and its row on the block alone.
 
-The real-number model, the sequencer's self-checking bench and its OpenROAD flow, and two of the
-planted faults are not built yet. They stand in `signoff/pending` with the two rows that are not
-met: the heavy-configuration margin at 10 uA (16.6 deg) and the peak of a wake-up from a
-pre-charged output (3.64 V at ff_hot). `make test` prints that list.
+Four planted faults are caught: Cc returned to the amplifier output (pm_heavy), the divider's tap
+one unit off in its layout (LVS of insera_div), three boost fingers where nine are needed
+(the model's wake-up time at ss_cold) and a power-good filter one tick short (the sequencer bench).
+
+Two own rows are not met and stand in `signoff/pending` with three recorded attempts each: the
+heavy-configuration margin at 10 uA (16.6 deg) and the peak of a wake-up from a pre-charged output
+(3.64 V at ff_hot). `make test` prints that list.
 
 ## Use
 
-The checks need ngspice 45, xschem, Magic, Icarus Verilog, Python 3, GNU make and the sky130A kit
-under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+The checks need ngspice 45, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+under `$FLOW_HOME`, Python 3, GNU make and the sky130A kit under `$PDK_ROOT`, and the `signoff`
+command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make          # netlists, layouts, the sequencer image, and the whole circuit at tt
     make test     # unit tests, the sequencer's directed test, and signoff run on every configuration
 
-`make plots` reruns three benches at tt and redraws the datasheet's plots, and `make layout_plots`
-draws the layouts (it needs the klayout Python module). `make crossings` runs each block's shortest
-bench at the crossings of the specification's ranges and writes doc/crossings.txt.
+Other targets, outside CI:
+
+| Target | Does |
+|---|---|
+| `make seq_sim` | the sequencer's self-checking testbench around the model, and the reset test |
+| `make seq_flow` | the stock OpenROAD flow on insera_seq into build/seq_flow |
+| `make timing` | the model run behind the datasheet's timing diagram |
+| `make plots` | seven benches at tt (dropout at ss_cold) and the datasheet's curves (needs matplotlib) |
+| `make layout_plots` | the layout pictures (needs the klayout Python module) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.txt |
+
+The real-number model, rtl/insera_ldo_model.sv, is compiled with rtl/insera_seq.sv. The datasheet
+gives its ports, its parameters and its agreement with the transistors.
 
 ## Documents
 
-- `doc/datasheet.md`: pins, operation, characteristics and plots.
+- `doc/datasheet.md`: pins, operation, characteristics, curves, layouts and the model.
 - `doc/design_review.rst`: the faults that the plan's reviews found, their fixes and the rows that cover them.
 - `doc/design_notes.md`: the failures met while designing, with cause and fix.
 - `doc/crossings.txt`: the last `make crossings` run, misses included.

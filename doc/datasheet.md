@@ -3,18 +3,28 @@
 Insera is a 3.3 V linear regulator for the floating high-side supply of a half-bridge gate driver.
 It runs from the bootstrap capacitor, between VIN and the switch node VSS, and supplies the
 high-side driver and its 2 nF of decoupling. In shutdown it draws leakage only and holds its
-output at VSS. When EN rises it reaches a regulated output in 1.3 to 2.3 us in either load range,
+output at VSS. When EN rises it reaches a regulated output in 1.2 to 2.7 us in either load range,
 so the driver is ready before its first edge.
 
 The pass device is a g5v0d10v5 PMOS of 2000 um at L 0.5 um in five binary-weighted segments
 (125, 125, 250, 500 and 1000 um). The light range uses the first segment and lower amplifier
 currents. The heavy range uses all five. An error amplifier (PMOS-input folded cascode) drives the
 pass gate through a PMOS source follower, and the loop is compensated by indirect feedback into the
-source of the output-side cascode. The amplifier and follower currents follow the load.
+source of the output-side cascode. The amplifier and follower currents follow the load. A
+sequencer in the 1.8 V domain, clocked at 8 MHz, wakes the regulator, hands it between the ranges
+and gates PG.
 
-All figures here are from the schematic (ngspice 45, sky130A models), from the run of
-`signoff run signoff/insera.toml` through `.ci/run` on commit a1bbb6b, or from `signoff sim` of the
-bench named where a row does not cover it. No layout is drawn yet.
+```
+        1.8 V control domain                  |                  VIN domain (3.8 to 5.5 V)
+ EN ----+                                     |
+ RANGE -+--> insera_seq (SystemVerilog) --> insera_lsup x10 --> bias_en boost range_hi gate_en
+ CLK ---+          ^                          |                 seg_en[4:0] preload
+ PG <--------------+<-------- insera_lsdn <---+---- insera_pgcomp <-- PGT
+                                              |  insera_bias --> insera_ea --> insera_buf --> PGATE
+                                      VREF ---+--> ea(-)            ^ CX <-- insera_cc <-- VOUT
+                                              |     FB <------------ insera_div <-------- VOUT
+                                              |  PGATE --> insera_pass --> VOUT (2 nF, load)
+```
 
 ## Pins
 
@@ -28,34 +38,48 @@ bench named where a row does not cover it. No layout is drawn yet.
 | EN | 1.8 V input | high wakes the regulator, low shuts it down at once |
 | RANGE | 1.8 V input | low for the light range (to 1 mA), high for the heavy range (to 10 mA) |
 | CLK | 1.8 V input | 8 MHz sequencer clock |
-| PG | 1.8 V output | power good: low until wake-up is done, deglitched over 8 clocks |
+| PG | 1.8 V output | power good, deglitched over 8 clocks |
 
 ## Operation
 
-One clock tick is 125 ns. Wake-up always runs in the heavy configuration, and the light range is
-then reached by the ordinary hand-over.
+One clock tick is 125 ns. The bias starts with EN itself, and EN reaches the sequencer's state
+through a two-flop synchroniser, so the steps count from the first clock edge that samples EN high.
+Wake-up always runs in the heavy configuration, and the light range is then reached by the ordinary
+hand-over.
 
 | Step | Ticks | Action |
 |---|---|---|
-| Bias | 5 from EN | the bias starts with EN itself, then boost and range_hi rise |
-| Ramp | 1 | the pass gate is released and the first segment joins, with a 0.2 mA preload on VOUT |
-| Segments | 4 | the other four segments join, one a tick |
-| Boost | until the comparator trips, then 2 more (24 at most) | the amplifier tail and follower run at their boosted currents |
+| Synchronise | 2 | EN passes the synchroniser |
+| Bias | 2 | boost and range_hi rise on the third edge |
+| Ramp | 1 | the pass gate is released and seg0 joins on the fifth edge, with the 0.2 mA preload on VOUT |
+| Segments | 4 | seg1 to seg4 join, one a tick |
+| Boost | until the synchronised comparator is high on two samples in a row, 24 ticks from Ramp at most | the amplifier tail and follower run at their boosted currents |
 | Settle | 4 | boost falls |
-| On | | PG follows the comparator, and a light RANGE starts the hand-over |
+| On | | PG follows the comparator, and a light RANGE starts the hand-over to light |
+
+![Timing diagram](timing.png)
+
+The diagram is drawn by `doc/timing_diagram.py` from `make timing`, a run of the real-number model
+with its typical parameters: a light wake-up at 100 uA, RANGE rising at 8.5 us, 5 mA 20 ticks
+later, and EN falling at 15.5 us. The model shows each segment step of a hand-over at the largest
+excursion of its block run, so the steps look larger than the transistor figures below.
 
 - The amplifier output is held at VIN until the pass gate is released. The output then ramps under
-  the amplifier's control at about 5 V/us (Cc with the boosted tail) instead of jumping with a
+  the amplifier's Cc-limited slew (about 5 V/us with the boosted tail) instead of jumping with a
   gate already at its rail.
-- Hand-over to light removes segments four to one, 4 ticks apart, then lowers range_hi on the next
-  tick. Hand-over to heavy raises range_hi, waits 2 ticks and adds segments one to four, 4 ticks
-  apart. The steps are spaced so that the loop can walk the pass gate to each new width, since the
-  amplifier slews the gate at under 1 V/us at light loads.
-- The 0.2 mA preload is on from Ramp to the end of wake-up, and in a light wake-up until two ticks
-  after range_hi falls. Hand-overs from On run without it, because switching it moves the output
-  by more than the segment steps do.
-- PG falls only after the comparator has stayed low for 8 ticks, so a gate-driver pulse does not
-  clear it. The comparator trips at 93 % of the output and rises again near 95 %.
+- Hand-over to light removes seg4 to seg1, 4 ticks apart, then lowers range_hi on the next tick.
+  Hand-over to heavy raises range_hi, waits 2 ticks and adds seg1 to seg4, 4 ticks apart. The steps
+  are spaced so that the loop can walk the pass gate to each new width, since the amplifier slews
+  the gate at under 1 V/us at light loads.
+- The preload is on from Ramp to the end of wake-up, and in a light wake-up until two ticks after
+  range_hi falls. Hand-overs from On run without it, because switching it moves the output by more
+  than the segment steps do.
+- PG rises on the edge that ends Settle, with the synchronised comparator high. In a light wake-up
+  this is the first edge of the hand-over to light, with the output already regulated. PG falls
+  only after the comparator has been low for 8 samples in a row, so a gate-driver pulse does not
+  clear it. The comparator falls at 92.7 % of the output and rises again at 95.6 % (tt). PG
+  therefore follows the settled output by the comparator's delay, its synchroniser and Settle: in
+  the wake-up curve at tt it rises about 3.1 us after EN, 1.3 us after the output has settled.
 - EN low resets the sequencer at once, ties the pass gate to VIN, opens the divider and pulls VOUT
   to VSS through about 100 kOhm.
 
@@ -67,54 +91,99 @@ then reached by the ordinary hand-over.
   finishes first, and the load must stay within 1 mA until seg4 has joined.
 - Before RANGE falls the load must already be within 1 mA.
 
-## Characteristics
+## Electrical characteristics
 
-Worst figure over tt (5.0 V, 27 C), ss_cold (ss, 3.8 V, -40 C, high R and C) and ff_hot (ff, 5.5 V,
-125 C, low R and C) unless a corner is named. Load capacitance 2 nF. The amplifier, buffer,
-compensation capacitor and divider are simulated from their extracted layouts, the rest from
-schematics. Every figure comes from `make signoff` on commit 13e60f6.
+Load capacitance 2 nF, VREF 1.2 V. The corners are tt (5.0 V, 27 C, VDD18 1.8 V), ss_cold (ss,
+3.8 V, -40 C, high R and C, VDD18 1.62 V) and ff_hot (ff, 5.5 V, 125 C, low R and C, VDD18 1.98 V).
+The amplifier, buffer, compensation capacitor and divider are simulated from their extracted
+layouts (capacitance only), the bias, pass device, comparator and level shifters from their
+schematics. Every figure comes from `make signoff` on commit 2b28bb3 (build/signoff/insera/spec/
+values.csv). The worst column is the worst of the three corners, or the corner named.
 
-| Parameter | Conditions | Figure | Limit | Bench |
-|---|---|---|---|---|
-| Output voltage | light, 10 uA to 1 mA, VIN 3.8 and 5.5 V | 3.292 to 3.299 V | 3.201 to 3.399 V | reg_light |
-| Output voltage | heavy, 0.5 to 10 mA, VIN 3.8 and 5.5 V | 3.292 to 3.299 V | 3.201 to 3.399 V | reg_heavy |
-| Output voltage, mismatch | light, 100 uA, mean +-3 sigma of 30 samples, each corner | 3.262 to 3.332 V | 3.201 to 3.399 V | reg_light |
-| Output voltage, mismatch | heavy, 3 mA, mean +-3 sigma of 30 samples, each corner | 3.267 to 3.326 V | 3.201 to 3.399 V | reg_heavy |
-| Phase margin | light, 10 uA, 100 uA, 1 mA | 58.5 deg | at least 45 deg | loop_light |
-| Phase margin | heavy, 0.5, 3, 10 mA | 60.7 deg | at least 45 deg | loop_heavy |
-| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 196 mV | at most 450 mV | load_step |
-| Wake-up time | EN to within 2 %, heavy, 1 mA | 2.36 us | at most 3.0 us | wake |
-| Wake-up time | EN to within 2 %, light, 10 uA | 2.33 us | | wake_light |
-| Wake-up time | from a 2.5 V pre-charged output, heavy, 1 mA | 2.40 us | | wake_precharged |
-| Wake-up peak | from a 2.5 V pre-charged output, heavy, 1 mA | 3.64 V (ff_hot) | | wake_precharged |
-| Hand-over excursion | either way, 10 uA, 300 uA, 1 mA | 27.5 mV | | handover |
-| Dropout | 10 mA, output 1 % low, ss_cold | 99 mV | at most 350 mV | dropout |
-| Ground current | light, no load, tt | 15.0 uA | at most 40 uA | iq |
-| Ground current | heavy, 0.5 mA, tt | 120 uA | at most 150 uA | iq |
-| Shutdown current | ff_hot | 0.19 uA | at most 2 uA | shdn |
-| Output in shutdown | unloaded, ff_hot | 15 mV | | shdn |
-| Bias start-up | to 90 % of its current | 0.47 us | at most 1.0 us | start |
-| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 19.3 mV | at most 60 mV (stretch) | line |
-| PSRR | 100 kHz, heavy, 3 mA | 39.3 dB | at least 30 dB (stretch) | psrr |
-| Power-good trip | falling, against 93 % of 3.3 V at the tap | -1.1 mV | | pgcomp_check |
+| Parameter | Conditions | tt | Worst | Limit | Bench |
+|---|---|---|---|---|---|
+| Output voltage | light, 10 uA to 1 mA, VIN 3.8 and 5.5 V | | 3.292 to 3.299 V | 3.201 to 3.399 V | reg_light |
+| Output voltage | heavy, 0.5 to 10 mA, VIN 3.8 and 5.5 V | | 3.292 to 3.299 V | 3.201 to 3.399 V | reg_heavy |
+| Output voltage, mismatch | light, 100 uA, mean +-3 sigma of 30 samples | 3.264 to 3.327 V | 3.262 to 3.332 V | 3.201 to 3.399 V | reg_light |
+| Output voltage, mismatch | heavy, 3 mA, mean +-3 sigma of 30 samples | 3.269 to 3.324 V | 3.267 to 3.326 V | 3.201 to 3.399 V | reg_heavy |
+| Phase margin | light, 10 uA, 100 uA, 1 mA | 58.5 deg | 58.5 deg (tt, 100 uA) | at least 45 deg | loop_light |
+| Phase margin | heavy, 0.5, 3, 10 mA | 61.5 deg | 60.7 deg (ss_cold, 10 mA) | at least 45 deg | loop_heavy |
+| Phase margin | heavy configuration, 100 uA | 45.2 deg | 35.2 deg (ff_hot) | | loop_heavy |
+| Phase margin | heavy configuration, 10 uA | 16.6 deg | 16.6 deg (tt) | | loop_heavy |
+| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 179 mV | 196 mV (ff_hot) | at most 450 mV | load_step |
+| Wake-up time | EN to within 2 %, heavy, 1 mA | 1.79 us | 2.42 us (ss_cold) | at most 3.0 us | wake |
+| Wake-up time | EN to within 2 %, light, 10 uA | 1.77 us | 2.68 us (ff_hot) | | wake_light |
+| Wake-up time | from a 2.5 V pre-charged output, heavy, 1 mA | 2.00 us | 2.53 us (ff_hot) | | wake_precharged |
+| Wake-up peak | from a 2.5 V pre-charged output, heavy, 1 mA | 3.31 V | 3.64 V (ff_hot) | | wake_precharged |
+| Hand-over excursion | either way, 10 uA, 300 uA, 1 mA | 25.6 mV | 27.5 mV (ff_hot) | | handover |
+| Dropout | 10 mA, output 1 % low | | 99 mV (ss_cold) | at most 350 mV | dropout |
+| Ground current | light, no load | 15.0 uA | | at most 40 uA | iq |
+| Ground current | heavy, 0.5 mA | 120 uA | | at most 150 uA | iq |
+| Shutdown current | | | 0.19 uA (ff_hot) | at most 2 uA | shdn |
+| Output in shutdown | unloaded | 0.18 mV | 14.7 mV (ff_hot) | | shdn |
+| Input current, VDD18 missing | EN low | 0.003 uA | 0.19 uA (ff_hot) | | vdd18_late |
+| Bias start-up | to 90 % of its current | 0.13 us | 0.47 us (ss_cold) | at most 1.0 us | start |
+| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 19.3 mV | 19.3 mV (tt) | at most 60 mV (stretch) | line |
+| PSRR | 100 kHz, heavy, 3 mA | 40.4 dB | 39.3 dB (ss_cold) | at least 30 dB (stretch) | psrr |
+| Power-good trip | falling, at the tap against VREF | -1.0 mV | -1.1 mV (ff_hot) | | pgcomp_check |
+| Whole circuit | settled output error through wake-up, pulses, hand-overs | 0.11 % | 0.25 % (ff_hot) | at most 3 % | func |
 
-## Plots
+## Sequencer
 
-These PNG files are made by `doc/plots.py` from the runs of `make plots`.
+insera_seq is synthesised and routed by the kit's stock OpenROAD flow on sky130hd (`make seq_flow`,
+flow/insera_seq) at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5 % derate.
+The SDC treats EN, RANGE and PGCMP as asynchronous, since each passes a synchroniser, and gives
+the outputs 20 ns of the tick for the level shifters. The self-checking testbench around the
+real-number model and the reset test run in Icarus (`make seq_sim`).
+
+| Check | Figure | Limit |
+|---|---|---|
+| Worst setup slack, 8 MHz | 102.5 ns | at least 0 ns |
+| Worst hold slack | 0.148 ns | at least 0 ns |
+| Routing violations | 0 | 0 |
+| Cells after synthesis | 233, of them 36 flip-flops (1,917 um2) | |
+| Design area after routing | 2,272 um2, 44 % of the core | |
+| Testbench failures | 0 | 0 |
+| Unknown outputs after reset | 0 | 0 |
+
+## Typical curves
+
+The PNG files are made by `doc/plots.py` from the runs of `make plots` on commit 2b28bb3, with the
+four drawn blocks extracted.
 
 ![Wake-up](wake_tt.png)
 
+Wake-up from EN in the heavy range at 1 mA, tt.
+
 ![Load step](load_step_tt.png)
 
-![Loop gain](loop_heavy_tt.png)
+Load step from 0.5 to 10 mA and back with 100 ns edges, heavy range, tt.
+
+![Loop gain, light range](loop_light_tt.png)
+
+Loop gain in the light range at 10 uA, 100 uA and 1 mA, tt.
+
+![Loop gain, heavy range](loop_heavy_tt.png)
+
+Loop gain in the heavy range at 0.5, 3 and 10 mA, tt.
+
+![Line step](line_tt.png)
+
+VIN stepped from 4 to 5.5 V in 10 us and back, light range at 100 uA and heavy range at 3 mA, tt.
+
+![PSRR](psrr_tt.png)
+
+Rejection of ripple on VIN, heavy range, 3 mA, VIN 5.0 V, tt.
+
+![Dropout](dropout_ss_cold.png)
+
+Output against a slowly falling input at 10 mA, heavy range, ss_cold.
 
 ## Layout
 
 The error amplifier, buffer, compensation capacitor and divider are drawn by one Magic script each
-(layout/), from the kit's device generators. The PNG files are made by `doc/layout_plots.py`
-(`make layout_plots`). The regulator's rows are simulated with their
-extracted netlists (capacitance only), and the bias, pass device, comparator and level shifters as
-schematics.
+(layout/), from the kit's device generators. Each passes DRC and LVS in its own configuration. The
+PNG files are made by `doc/layout_plots.py` (`make layout_plots`).
 
 | Block | Area | Matching |
 |---|---|---|
@@ -131,12 +200,68 @@ schematics.
 
 ![Divider](layout_div.png)
 
+## Real-number model
+
+rtl/insera_ldo_model.sv stands in for the regulator in chip simulations. It contains insera_seq
+(rtl/insera_seq.sv, which must be compiled with it) and models the analog core on a 2 ns step:
+bias start, gate release, the Cc-limited slew, the loop time constant of each range, dropout from
+the on-resistance of the enabled segments, load regulation, the hand-over steps and the power-good
+comparator with its hysteresis and delay. It needs a simulator with real ports (Icarus 13 with
+-g2012 serves).
+
+| Port | Type | Function |
+|---|---|---|
+| CLK, EN, RANGE | logic | as the pins |
+| VIN | real | input voltage, V |
+| ILOAD | real | load current drawn from VOUT, A |
+| VOUT | real | output voltage, V |
+| PG | logic | as the pin |
+
+Without arguments the model uses its typical parameters, from the model bench's block runs at tt.
+`+insera_params=FILE` replaces them with one `NAME value` line each, in SI units. The model bench
+(benches/model) writes such a file for each corner in build/signoff/insera/spec/model/CORNER/model/
+params.txt. The model prints how many parameters it read, and stops on an unknown name.
+
+| Parameter | tt | Block run |
+|---|---|---|
+| T_BIAS, EN to 90 % of the tail current | 0.13 us | bias |
+| T_GATE, gate release to the start of the boosted ramp | 0.42 us | gate: the regulator with the sequencer's control timing |
+| SR_BOOST, SR_NORMAL, output slew | 4.8, 13.8 V/us | slew: 0.6 V steps of VREF |
+| TAU_HEAVY, TAU_HEAVY_10M, TAU_LIGHT, loop time constants | 97 ns at 1 mA, 68 ns at 10 mA, 0.48 us at 100 uA | slew and light: 10 mV steps of VREF |
+| R_SEG0 to R_SEG4, segment on-resistance near dropout | 104, 104, 54, 28, 15 Ohm | pass: VIN 3.4 V, 0.1 V across |
+| VREG_*, RLOAD_*, output and load regulation | 3.293 V and -3.75 V/A light, 3.297 V and 0.115 V/A heavy | slew and light |
+| HANDOVER_DROP, HANDOVER_RISE, largest hand-over excursion | 25.6, 25.2 mV | handover: 1 mA |
+| PG_FALL, PG_RISE, T_CMP, comparator | 92.7 %, 95.6 %, 0.37 us | pgcomp: the divider and comparator |
+
+The unboosted slew is the larger because the load-tracking part of the tail is cut while BOOST is
+high. The model's wake-up time is compared with a transistor wake-up of the whole circuit (the wake
+bench's circuit and stimulus) at each corner.
+
+| Corner | Model | Transistors | Disagreement | Limit |
+|---|---|---|---|---|
+| tt | 1.778 us | 1.793 us | 0.80 % | at most 15 % |
+| ss_cold | 2.405 us | 2.420 us | 0.61 % | at most 15 % |
+| ff_hot | 1.204 us | 1.161 us | 3.75 % | at most 15 % |
+
+The model's PG rises about 0.2 us earlier than the transistors' at tt (2.92 us after EN in the
+sequencer bench, about 3.1 us in the wake-up curve). Inside the regulator the comparator's delay
+was 0.43 us at tt (a run of the wake bench with its inner nodes saved) against 0.37 us in its block
+run, and PG moves in whole ticks. The model does not cover line transients or PSRR, noise, temperature within a run, or the output's
+overshoot when a heavy load is released, which it shows larger than the transistors do. The light
+range's time constant is its 100 uA value at every load, and every hand-over step moves the output
+by the largest excursion of the block run.
+
 ## Limits of this release
 
 - The output sits 1 to 8 mV below 3.3 V over line, load and corners.
-- In the heavy configuration at 10 uA the loop margin is 17 to 21 deg. The heavy range is specified
-  from 0.5 mA, the preload covers the wake-up, and a hand-over at 10 uA moves the output by 22 mV
-  or less.
+- In the heavy configuration the loop margin is 17 to 21 deg at 10 uA, and 35 deg at 100 uA at
+  ff_hot. The heavy range is specified from 0.5 mA, the preload covers the wake-up, and a hand-over
+  at 10 uA moves the output by 22 mV or less.
 - A wake-up from a 2.5 V pre-charged output peaks at 3.64 V at ff_hot.
 - The amplifier's DC gain is 54 dB at ff_hot (73 dB at tt), where the output-side load cascode
   leaves saturation.
+- At ss, -40 C and 5.5 V, a 100 us VIN ramp with EN tied high gives a bias start-up of 3.7 us
+  (make crossings), because the bias current still rises by 11 % between 4.95 and 5.5 V.
+- The sequencer's layout is not checked by LVS: the flow's LVS step does not run as installed.
+- PG follows the comparator, which has no upper threshold, so it stays high if the output is pulled
+  above its range.

@@ -204,6 +204,12 @@ runs of the schematic at the corner named.
   in length by one tick. The model's loop current is also held at the pass device's limit, as the
   amplifier saturates there, so a drop no longer winds it up.
 
+- **Wake-up limit on the wrong signal.** The sequencer bench first held PG to 3 us after EN. The
+  model met it by 80 ns, but in the transistor wake-up at tt PG rises about 3.1 us after EN, because
+  it follows the settled output through the comparator's delay, its synchroniser and Settle. The
+  specification's limit is on the output, so the bench now holds VOUT within 2 % of its final value
+  from 3 us after EN on, and checks only that PG rises with the output in regulation.
+
 ## Crossings
 
 `make crossings` ran each block's shortest bench, with the loop and wake-up benches, at six
@@ -211,6 +217,12 @@ crossings of the specification's ranges (doc/crossings.txt). Every row held exce
 - **Bias start-up on a slow ramp, cold, 5.5 V.** The start bench's 100 us VIN ramp case reads
   3.67 us at ss, -40 C, 5.5 V. The core runs early (2.6 uA at 2.7 V), but at -40 C its current
   still rises by 11 % between 4.95 and 5.5 V, and the case compares it with the current at 5.5 V.
-  It stays on the pending list.
+  It stays on the pending list. Three attempts on the core's mirror, each run at that crossing:
+  1. PMOS mirror W 10 L 4: 2.14 us;
+  2. NMOS pair W 8 L 4: 3.46 us;
+  3. PMOS mirror W 20 L 8: 2.12 us, with the step start-up slowed from 0.11 to 0.71 us.
+  Longer PMOS halved the miss and then stopped helping, so the rest of the rise is likely in the
+  output fingers, whose drains follow VIN through the amplifier's diode load (not run). None was
+  kept.
 - **Heavy configuration at 10 uA.** 12 to 22 deg, as at the three corners (pending).
 - **Amplifier gain at ff and 5.5 V.** 56.4 dB at 27 C, a stretch row, as at ff_hot (pending).
