@@ -22,11 +22,8 @@ module insera_ldo_model (
   real TAU_HEAVY     = 97e-9;     // loop time constant, heavy range at 1 mA
   real TAU_HEAVY_10M = 68e-9;     // the same at 10 mA, with the load-tracking bias
   real TAU_LIGHT     = 0.48e-6;   // loop time constant, light range at 100 uA
-  real R_SEG0        = 104.0;     // segment on-resistance near dropout, VIN 3.4 V
-  real R_SEG1        = 104.0;
-  real R_SEG2        = 53.5;
-  real R_SEG3        = 27.9;
-  real R_SEG4        = 14.9;
+  real R_HEAVY       = 9.0;       // on-resistance in dropout, every segment, 10 mA
+  real R_LIGHT       = 100.4;     // the same with seg0 in the light range, 1 mA
   real VREG_LIGHT    = 3.293;     // output extrapolated to no load, light range
   real RLOAD_LIGHT   = -3.75;     // V/A, load regulation, light range
   real VREG_HEAVY    = 3.297;     // output extrapolated to no load, heavy range
@@ -76,11 +73,8 @@ module insera_ldo_model (
       "TAU_HEAVY":     TAU_HEAVY     = value;
       "TAU_HEAVY_10M": TAU_HEAVY_10M = value;
       "TAU_LIGHT":     TAU_LIGHT     = value;
-      "R_SEG0":        R_SEG0        = value;
-      "R_SEG1":        R_SEG1        = value;
-      "R_SEG2":        R_SEG2        = value;
-      "R_SEG3":        R_SEG3        = value;
-      "R_SEG4":        R_SEG4        = value;
+      "R_HEAVY":       R_HEAVY       = value;
+      "R_LIGHT":       R_LIGHT       = value;
       "VREG_LIGHT":    VREG_LIGHT    = value;
       "RLOAD_LIGHT":   RLOAD_LIGHT   = value;
       "VREG_HEAVY":    VREG_HEAVY    = value;
@@ -132,9 +126,8 @@ module insera_ldo_model (
     t_released = gate_en && bias_ready ? t_released + DT : 0.0;
     driving    = t_released >= T_GATE;
 
-    // Pass device: on-resistance by segment
-    g_on = seg_en[0] / R_SEG0 + seg_en[1] / R_SEG1 + seg_en[2] / R_SEG2
-           + seg_en[3] / R_SEG3 + seg_en[4] / R_SEG4;
+    // Pass device: in the heavy range the conductance scales with the enabled width, of 16 units
+    g_on = range_hi ? width(seg_en) / (16.0 * R_HEAVY) : seg_en[0] / R_LIGHT;
 
     // Load regulation
     v_target = range_hi ? VREG_HEAVY - RLOAD_HEAVY * ILOAD : VREG_LIGHT - RLOAD_LIGHT * ILOAD;

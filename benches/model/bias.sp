@@ -8,8 +8,8 @@ rboost vin boost 1k
 xbias vin 0 en range boost isns itail isink ifol icmp vcasn vcasp insera_bias
 
 * LOADS
-* The amplifier tail as a diode, the rest as in the regulator's own start-up bench.
-xpt tail tail vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Each output into a diode, the tail as the amplifier's own tail mirror.
+xpt tail tail vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpf ifol ifol vin vin sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=2 ad=5.8 as=11.6 pd=20.58 ps=41.16
 xpc icmp icmp vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnk isink isink 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -42,11 +42,14 @@ rs4 s4_src s4 1k
 
 .control
 set num_threads=1
-save v(vout) v(slew) v(gate)
+save v(vin) v(vout) v(slew) v(gate)
 tran 5n 6u
 meas tran sr find v(slew) at=1u
-meas tran t_mid when v(vout)=2.0 rise=1 from=1.6u
-let t_gate = t_mid - 2.0 / sr - 1.627u
+meas tran vin_level find v(vin) at=1u
+let gate_half = vin_level / 2
+meas tran t_release when v(gate)=gate_half rise=1
+meas tran t_mid when v(vout)=2.0 rise=1 from=$&t_release
+let t_gate = t_mid - 2.0 / sr - t_release
 echo "t_gate = $&t_gate"
 .endc
 .end

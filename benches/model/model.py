@@ -104,7 +104,7 @@ def parameters(env):
         "slew": ("sr_boost", "sr_normal", "tau_heavy", "tau_heavy_10m", "rload_heavy", "vreg_heavy"),
         "light": ("tau_light", "rload_light", "vreg_light"),
         "handover": ("handover_drop", "handover_rise"),
-        "pass": tuple(f"r_seg{k}" for k in range(5)),
+        "pass": ("r_heavy", "r_light"),
         "pgcomp": ("v_pg_fall", "v_pg_rise", "t_cmp"),
     }
     runs = {name: simulate(BENCH / f"{name}.sp", env, wanted=wanted) for name, wanted in decks.items()}
@@ -123,7 +123,8 @@ def parameters(env):
         "TAU_HEAVY": found["tau_heavy"],
         "TAU_HEAVY_10M": found["tau_heavy_10m"],
         "TAU_LIGHT": found["tau_light"],
-        **{f"R_SEG{k}": found[f"r_seg{k}"] for k in range(5)},
+        "R_HEAVY": found["r_heavy"],
+        "R_LIGHT": found["r_light"],
         "VREG_LIGHT": found["vreg_light"],
         "RLOAD_LIGHT": found["rload_light"],
         "VREG_HEAVY": found["vreg_heavy"],

@@ -1,48 +1,40 @@
-Insera model pass: on-resistance of each segment with the amplifier output at its floor, heavy range, VIN 3.4 V
+Insera model pass: on-resistance in dropout, heavy range at 10 mA and light range at 1 mA
+.include $ROOT/spice/insera_reg.spice
 .include $ROOT/benches/lib/fixture.spice
 
-* Near dropout: VIN 3.4 V, VOUT 0.1 V below it, the amplifier output at 0.3 V.
-.param vin_drop=3.4
+* VIN 3.3 V sits below the regulated output, so the amplifier and the follower hold the pass gate
+* at their own limit, as at the dropout bench's figure. Each range carries the top of its load
+* span with its own segments and bias, since the follower's current, and so the gate's floor,
+* follows the load.
+.param vin_drop=3.3
 
 vin vin 0 {vin_drop}
-xbias vin 0 vin vin 0 isns itail isink ifol icmp vcasn vcasp insera_bias
-xbuf vin 0 eaout pgate ifol vin vin insera_buf
-xpass vin 0 pgate vout isns vin s0 s1 s2 s3 s4 0 insera_pass
-veaout eaout 0 0.3
-vout vout 0 {vin_drop - 0.1}
+xref vref 0 reference
 
-* LOADS OF THE BIAS
-xpt itail itail vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpc icmp icmp vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnk isink isink 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* HEAVY: every segment, 10 mA
+xheavy vin 0 vout_h vref pgate_h pgate_h pgt_h icmp_h vin 0 vin vin vin vin vin vin vin 0 insera_reg
+xcmp_h icmp_h icmp_h vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cl_h vout_h 0 2n
+il_h vout_h 0 10m
 
-* SEGMENTS
-* One at a time, 2 us each.
-vs0 s0 0 pwl(0 {vin_drop} 2u {vin_drop} 2.01u 0)
-vs1 s1 0 pwl(0 0 2u 0 2.01u {vin_drop} 4u {vin_drop} 4.01u 0)
-vs2 s2 0 pwl(0 0 4u 0 4.01u {vin_drop} 6u {vin_drop} 6.01u 0)
-vs3 s3 0 pwl(0 0 6u 0 6.01u {vin_drop} 8u {vin_drop} 8.01u 0)
-vs4 s4 0 pwl(0 0 8u 0 8.01u {vin_drop})
+* LIGHT: seg0, 1 mA
+xlight vin 0 vout_l vref pgate_l pgate_l pgt_l icmp_l vin 0 0 vin vin 0 0 0 0 0 insera_reg
+xcmp_l icmp_l icmp_l vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cl_l vout_l 0 2n
+il_l vout_l 0 1m
+
+.ic v(vout_h)=3.2 v(vout_l)=3.2
 
 .control
 set num_threads=1
-save i(vout)
+save v(vin) v(vout_h) v(vout_l)
 tran 10n 10u
-let i_pass = i(vout)
-meas tran i_seg0 avg i_pass from=1.5u to=2u
-meas tran i_seg1 avg i_pass from=3.5u to=4u
-meas tran i_seg2 avg i_pass from=5.5u to=6u
-meas tran i_seg3 avg i_pass from=7.5u to=8u
-meas tran i_seg4 avg i_pass from=9.5u to=10u
-let r_seg0 = 0.1 / i_seg0
-let r_seg1 = 0.1 / i_seg1
-let r_seg2 = 0.1 / i_seg2
-let r_seg3 = 0.1 / i_seg3
-let r_seg4 = 0.1 / i_seg4
-echo "r_seg0 = $&r_seg0"
-echo "r_seg1 = $&r_seg1"
-echo "r_seg2 = $&r_seg2"
-echo "r_seg3 = $&r_seg3"
-echo "r_seg4 = $&r_seg4"
+meas tran v_heavy avg v(vout_h) from=9u to=10u
+meas tran v_light avg v(vout_l) from=9u to=10u
+meas tran v_in avg v(vin) from=9u to=10u
+let r_heavy = (v_in - v_heavy) / 10m
+let r_light = (v_in - v_light) / 1m
+echo "r_heavy = $&r_heavy"
+echo "r_light = $&r_light"
 .endc
 .end

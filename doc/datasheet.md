@@ -205,7 +205,7 @@ PNG files are made by `doc/layout_plots.py` (`make layout_plots`).
 rtl/insera_ldo_model.sv stands in for the regulator in chip simulations. It contains insera_seq
 (rtl/insera_seq.sv, which must be compiled with it) and models the analog core on a 2 ns step:
 bias start, gate release, the Cc-limited slew, the loop time constant of each range, dropout from
-the on-resistance of the enabled segments, load regulation, the hand-over steps and the power-good
+the on-resistance of the enabled width, load regulation, the hand-over steps and the power-good
 comparator with its hysteresis and delay. It needs a simulator with real ports (Icarus 13 with
 -g2012 serves).
 
@@ -228,7 +228,7 @@ params.txt. The model prints how many parameters it read, and stops on an unknow
 | T_GATE, gate release to the start of the boosted ramp | 0.42 us | gate: the regulator with the sequencer's control timing |
 | SR_BOOST, SR_NORMAL, output slew | 4.8, 13.8 V/us | slew: 0.6 V steps of VREF |
 | TAU_HEAVY, TAU_HEAVY_10M, TAU_LIGHT, loop time constants | 97 ns at 1 mA, 68 ns at 10 mA, 0.48 us at 100 uA | slew and light: 10 mV steps of VREF |
-| R_SEG0 to R_SEG4, segment on-resistance near dropout | 104, 104, 54, 28, 15 Ohm | pass: VIN 3.4 V, 0.1 V across |
+| R_HEAVY, R_LIGHT, on-resistance in dropout | 9.0 Ohm at 10 mA with every segment, 100 Ohm at 1 mA with seg0 | pass: the regulator at VIN 3.3 V |
 | VREG_*, RLOAD_*, output and load regulation | 3.293 V and -3.75 V/A light, 3.297 V and 0.115 V/A heavy | slew and light |
 | HANDOVER_DROP, HANDOVER_RISE, largest hand-over excursion | 25.6, 25.2 mV | handover: 1 mA |
 | PG_FALL, PG_RISE, T_CMP, comparator | 92.7 %, 95.6 %, 0.37 us | pgcomp: the divider and comparator |
@@ -243,7 +243,9 @@ bench's circuit and stimulus) at each corner.
 | ss_cold | 2.405 us | 2.420 us | 0.61 % | at most 15 % |
 | ff_hot | 1.204 us | 1.161 us | 3.75 % | at most 15 % |
 
-The model's PG rises about 0.2 us earlier than the transistors' at tt (2.92 us after EN in the
+In dropout at ss_cold the model's output at 10 mA sits 94 mV below VIN (R_HEAVY of that corner,
+9.39 Ohm), against the dropout bench's 99 mV at the point where the output is 1 % low. The model's
+PG rises about 0.2 us earlier than the transistors' at tt (2.92 us after EN in the
 sequencer bench, about 3.1 us in the wake-up curve). Inside the regulator the comparator's delay
 was 0.43 us at tt (a run of the wake bench with its inner nodes saved) against 0.37 us in its block
 run, and PG moves in whole ticks. The model does not cover line transients or PSRR, noise, temperature within a run, or the output's

@@ -204,6 +204,13 @@ runs of the schematic at the corner named.
   in length by one tick. The model's loop current is also held at the pass device's limit, as the
   amplifier saturates there, so a drop no longer winds it up.
 
+- **On-resistance from a forced gate drive.** The first pass deck held the amplifier output at
+  0.3 V with a source and enabled one segment at a time with 0.1 V across. The segments' sum gave
+  7.7 Ohm, 77 mV at 10 mA at ss_cold, against the dropout bench's 99 mV: the follower's current, and
+  with it the gate's floor, follows the load, and the forced output left out the amplifier's own
+  limit (0.34 V at ss_cold). The deck now runs the regulator in dropout at VIN 3.3 V, every segment
+  at 10 mA and seg0 in the light range at 1 mA, and the model scales the heavy conductance with the
+  enabled width. At ss_cold it gives 94 mV at 10 mA.
 - **Wake-up limit on the wrong signal.** The sequencer bench first held PG to 3 us after EN. The
   model met it by 80 ns, but in the transistor wake-up at tt PG rises about 3.1 us after EN, because
   it follows the settled output through the comparator's delay, its synchroniser and Settle. The
