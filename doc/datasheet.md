@@ -233,7 +233,9 @@ params.txt. The model prints how many parameters it read, and stops on an unknow
 | HANDOVER_DROP, HANDOVER_RISE, largest hand-over excursion | 25.6, 25.2 mV | handover: 1 mA |
 | PG_FALL, PG_RISE, T_CMP, comparator | 92.7 %, 95.6 %, 0.37 us | pgcomp: the divider and comparator |
 
-The unboosted slew is the larger because the load-tracking part of the tail is cut while BOOST is
+R_HEAVY and R_LIGHT, and the dropout figure below, come from `signoff sim` of the model bench on
+commit 0989c10, whose pass deck replaced the one of 2b28bb3. The other parameters and the wake-up
+figures of that run equal those of 2b28bb3. The unboosted slew is the larger because the load-tracking part of the tail is cut while BOOST is
 high. The model's wake-up time is compared with a transistor wake-up of the whole circuit (the wake
 bench's circuit and stimulus) at each corner.
 
