@@ -10,7 +10,7 @@ XSCHEM_RC := xschem/xschemrc
 
 include rtl/rtl.mk
 
-.PHONY: all tools netlists layout func plots layout_plots crossings seq_flow seq_sim timing unit signoff test clean
+.PHONY: all tools netlists layout func plots layout_plots crossings events seq_flow seq_sim timing unit signoff test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -97,6 +97,25 @@ crossings: netlists layout rtl
 	  echo "benches/crossings/corners.toml. Every line that signoff printed is kept, misses too."; \
 	  for run in $(CROSSING_RUNS); do echo; echo "== $$run"; grep -v '^Not a sign-off' build/crossings/$$(echo $$run | tr : .).txt; done; } >doc/crossings.txt
 	! grep -q '^ERROR' doc/crossings.txt
+
+# SUPPLY EVENTS
+# The sag bench over its wider grid (sag depth, recharge time, range) at the three corners, outside
+# CI. Every line that signoff prints goes into doc/events.txt, misses too. A run that signoff cannot
+# finish (a status other than 0 or 1) stops the target.
+EVENT_CORNERS := --corner tt,ss_cold,ff_hot --samples 0 -j 6
+
+events: netlists layout rtl
+	rm -rf build/events && mkdir -p build/events
+	signoff sim signoff/insera.toml sag $(EVENT_CORNERS) --at vsag=3.0,3.2,3.35 --at trec=0.2u,0.5u,10u \
+	  --at heavy=0,1 --out build/events/sag >build/events/sag.txt 2>&1; echo $$? >build/events/sag.status
+	signoff sim signoff/insera.toml en_before_vin $(EVENT_CORNERS) --at tedge=0.2u,0.5u \
+	  --out build/events/en_before_vin >build/events/en_before_vin.txt 2>&1; echo $$? >build/events/en_before_vin.status
+	{ echo "Written by make events: signoff sim of the sag bench at tt, ss_cold and ff_hot over sags to"; \
+	  echo "3.0, 3.2 and 3.35 V, recharges in 0.2, 0.5 and 10 us and both ranges, and of en_before_vin"; \
+	  echo "with VIN edges of 0.2 and 0.5 us. Every line that signoff printed is kept, misses too."; \
+	  for run in sag en_before_vin; do echo; echo "== $$run"; grep -v '^Not a sign-off' build/events/$$run.txt; done; } >doc/events.txt
+	@for run in sag en_before_vin; do test $$(cat build/events/$$run.status) -le 1 || \
+	  { echo "make: signoff sim of $$run ended with status $$(cat build/events/$$run.status)"; exit 1; }; done
 
 # SEQUENCER FLOW
 # The stock OpenROAD flow on insera_seq at the slow and fast corners, outside signoff, into build/seq_flow.

@@ -9,7 +9,7 @@ Insera handover: output excursion through a hand-over to light and back to heavy
 xvin vin 0 bootstrap
 vdd18 vdd18 0 {vdd18}
 xref vref 0 reference
-xdut vin 0 vout vref vdd18 en boost range gate s0 s1 s2 s3 s4 pre pgcmp insera_core
+xdut vin 0 vout vref vdd18 en boost range gate s0 s1 s2 s3 s4 pre pgcmp sup_ok_dut insera_core
 cpg pgcmp 0 10f
 
 * CONTROLS

@@ -10,7 +10,7 @@ xref vref 0 reference
 vin_light vin_light 0 {vdd}
 xctl_light vdd18 0 en_l boost_l range_l gate_l s0_l s1_l s2_l s3_l s4_l pre_l controls heavy=0
 xlight vin_light 0 vout_l vref vdd18 en_l boost_l range_l gate_l s0_l s1_l s2_l s3_l s4_l pre_l pgcmp_l
-+ insera_core
++ sup_ok_light insera_core
 cpg_l pgcmp_l 0 10f
 cl_l vout_l 0 2n
 
@@ -18,7 +18,7 @@ cl_l vout_l 0 2n
 vin_heavy vin_heavy 0 {vdd}
 xctl_heavy vdd18 0 en_h boost_h range_h gate_h s0_h s1_h s2_h s3_h s4_h pre_h controls heavy=1
 xheavy vin_heavy 0 vout_h vref vdd18 en_h boost_h range_h gate_h s0_h s1_h s2_h s3_h s4_h pre_h pgcmp_h
-+ insera_core
++ sup_ok_heavy insera_core
 cpg_h pgcmp_h 0 10f
 cl_h vout_h 0 2n
 il_h vout_h 0 0.5m

@@ -10,14 +10,14 @@ xref vref 0 reference
 
 * LIGHT
 xctl_light vdd18 0 en_l boost_l range_l gate_l s0_l s1_l s2_l s3_l s4_l pre_l controls heavy=0
-xlight vin 0 vout_l vref vdd18 en_l boost_l range_l gate_l s0_l s1_l s2_l s3_l s4_l pre_l pgcmp_l insera_core
+xlight vin 0 vout_l vref vdd18 en_l boost_l range_l gate_l s0_l s1_l s2_l s3_l s4_l pre_l pgcmp_l sup_ok_light insera_core
 cpg_l pgcmp_l 0 10f
 cl_l vout_l 0 2n
 il_l vout_l 0 100u
 
 * HEAVY
 xctl_heavy vdd18 0 en_h boost_h range_h gate_h s0_h s1_h s2_h s3_h s4_h pre_h controls heavy=1
-xheavy vin 0 vout_h vref vdd18 en_h boost_h range_h gate_h s0_h s1_h s2_h s3_h s4_h pre_h pgcmp_h insera_core
+xheavy vin 0 vout_h vref vdd18 en_h boost_h range_h gate_h s0_h s1_h s2_h s3_h s4_h pre_h pgcmp_h sup_ok_heavy insera_core
 cpg_h pgcmp_h 0 10f
 cl_h vout_h 0 2n
 il_h vout_h 0 3m

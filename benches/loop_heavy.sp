@@ -14,7 +14,7 @@ rboost boost 0 1k
 rpre pre 0 1k
 roff off 0 1k
 
-xdut vin 0 vout vref drv pgate pgt icmp en boost range gate gate gate gate gate gate pre insera_reg
+xdut vin 0 vout vref drv pgate pgt icmp en boost range gate gate gate gate gate gate pre pgh_dut insera_reg
 rcmp vin icmp 1meg
 
 * TIAN PROBE

@@ -9,9 +9,9 @@ xref vref 0 reference
 * The sequencer raises bias_en, boost and range_hi together on the third tick after EN.
 ven en_src 0 pwl(0 0 1u 0 1.002u {vdd18})
 ren en_src en 1k
-xls_bias vdd18 vin 0 en bias_en insera_lsup
-xls_boost vdd18 vin 0 en boost insera_lsup
-xls_range vdd18 vin 0 en range_hi insera_lsup
+xls_bias vdd18 vin 0 en bias_en 0 insera_lsup
+xls_boost vdd18 vin 0 en boost 0 insera_lsup
+xls_range vdd18 vin 0 en range_hi 0 insera_lsup
 
 * BIAS AND ITS OTHER LOADS
 * Diodes as the amplifier's tail and sink mirrors and the follower's mirror present them. No sense
@@ -24,11 +24,13 @@ cvcasn vcasn 0 100f
 cvcasp vcasp vin 100f
 
 * COMPARATOR
-* The output at 0 V holds the tap at VSS, as at the start of a wake-up.
+* The output at 0 V holds both taps at VSS, as at the start of a wake-up.
 rtop vout_low pgt 780k
 rbot pgt 0 420k
+rtop_h vout_low pgh 790k
+rbot_h pgh 0 410k
 vout vout_low 0 0
-xcmp vin 0 vref pgt icmp pgcmp_h insera_pgcomp
+xcmp vin 0 vref pgt pgh icmp vout_low pgcmp_h insera_pgcomp
 xls_pg vin vdd18 0 pgcmp_h pgcmp insera_lsdn
 cpg pgcmp 0 10f
 

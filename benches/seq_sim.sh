@@ -27,7 +27,7 @@ start=$SECONDS
 failures=0
 unknown_outputs=0
 for test in insera_seq_sim_tb insera_seq_reset_tb; do
-  if ! iverilog -g2012 -Wall -s $test -o "$run/$test.vvp" "$cases/$test.sv" "${sources[@]}" \
+  if ! iverilog -g2012 -Wall -s $test -o "$run/$test.vvp" "${sources[@]}" "$cases/$test.sv" \
       >"$run/$test.compile.log" 2>&1; then
     cat "$run/$test.compile.log" >&2
     fail "$test does not compile"

@@ -15,9 +15,10 @@ rclk clk_source clk 1k
 ren en_source en 1k
 rrange range_source range 1k
 rpgcmp pgcmp_source pgcmp 1k
+rsup_ok vdd18 sup_ok 1k
 
 * SEQUENCER
-xseq vdd18 0 clk en range pgcmp bias_en boost range_hi gate_en seg0 seg1 seg2 seg3 seg4 preload pg
+xseq vdd18 0 clk en range pgcmp sup_ok bias_en boost range_hi gate_en seg0 seg1 seg2 seg3 seg4 preload pg
 + insera_seq_cosim
 
 cbias_en bias_en 0 20f

@@ -9,7 +9,7 @@ vin vin 0 pwl(0 0 10u {vdd})
 vdd18 vdd18 0 pwl(0 0 1.2m 0 1.21m {vdd18})
 xref vref 0 reference
 xctl vdd18 0 en boost range gate s0 s1 s2 s3 s4 pre controls heavy=1 on=0
-xdut vin 0 vout vref vdd18 en boost range gate s0 s1 s2 s3 s4 pre pgcmp insera_core
+xdut vin 0 vout vref vdd18 en boost range gate s0 s1 s2 s3 s4 pre pgcmp sup_ok_dut insera_core
 cpg pgcmp 0 10f
 cl vout 0 2n
 

@@ -15,6 +15,7 @@ unit buf_mirror pfet 10 1
 unit buf_follower pfet 10 0.5
 unit buf_hold pfet 2 0.5
 unit buf_switch nfet 10 0.5
+unit buf_inverter nfet 2 0.5
 
 # C1B is one 20 x 20 unit, as in the schematic.
 foreach {name size} {buf_c1a 10 buf_c1b 20} {
@@ -110,40 +111,53 @@ proc ring {x1 y1 x2 y2 diff contact} {
 
 # ROLES AND BANDS
 # A band gives the track heights of each net and the gate nets on the top and bottom pads.
-set switches {W {SFD VSS GATE_EN} R {C1BOT VSS RANGE_HI}}
+set switches {W {SFD VSS GATE_EN}}
+set inverter_n {N {RANGE_LO VSS RANGE_HI}}
 set mirror {D {VIN VIN short} A {IFOL VIN IFOL} B {DRV VIN IFOL}}
 set hold {H {OUT VIN GATE_EN}}
+set inverter_p {P {RANGE_LO VIN RANGE_HI}}
+set range {R {C1BOT VIN RANGE_LO}}
 set follower {D {DRV DRV short} S {SFD DRV OUT}}
 
-set switch_band {VSS {3.6 -3.6} SFD 1.8 C1BOT -1.8 top GATE_EN bottom RANGE_HI}
+set switch_band {VSS {3.6 -3.6} SFD 1.8 top GATE_EN bottom GATE_EN}
+set inverter_n_band {VSS 0.55 RANGE_LO -0.55 top RANGE_HI bottom RANGE_HI}
 set mirror_band {VIN {3.6 -3.6} IFOL 1.8 DRV -1.8 top IFOL bottom IFOL}
 set hold_band {VIN 0.55 OUT -0.55 top GATE_EN bottom GATE_EN}
+set inverter_p_band {VIN 0.55 RANGE_LO -0.55 top RANGE_HI bottom RANGE_HI}
+set range_band {VIN {3.6 -3.6} C1BOT 0 top RANGE_LO bottom RANGE_LO}
 set follower_band {DRV {3.6 -3.6} SFD 0 top OUT bottom OUT}
 
 set left 2.0
 
-# SWITCHES
-# MSW and MRS in the substrate, in their own VSS ring.
+# SWITCH AND RANGE INVERTER
+# MSW and MRIN in the substrate, in their own VSS ring.
 set y_switch 0
-set right [row buf_switch $left $y_switch 10 0.5 WR $switch_band $switches]
+set right [row buf_switch $left $y_switch 10 0.5 W $switch_band $switches]
+set right [row buf_inverter [expr {$right + 1.0}] $y_switch 2 0.5 N $inverter_n_band $inverter_n]
 set n_right [expr {$right + 1.5}]
 set n_top [expr {$y_switch + 7.5}]
 ring 0 [expr {$y_switch - 7.5}] $n_right $n_top mvpsd mvpsc
-foreach offset {3.6 -3.6} {
+foreach offset {3.6 -3.6 0.55} {
     tap VSS [expr {$y_switch + $offset}] 0 vertical
 }
 
-# MIRROR AND HOLD DEVICE IN THE VIN WELL
-# MFD (A) and MFS (B) in common centroid with a dummy at each end, MOP on its own row above.
+# MIRROR, HOLD DEVICE, RANGE INVERTER AND RANGE SWITCH IN THE VIN WELL
+# MFD (A) and MFS (B) in common centroid with a dummy at each end, MOP, MRIP and the two MRS
+# fingers on rows of their own above.
 set p_bottom [expr {$n_top + 4.0}]
 set y_mirror [expr {$p_bottom + 7.5}]
 set y_hold [expr {$y_mirror + 8.0}]
-set p_top [expr {$y_hold + 4.0}]
+set y_inverter [expr {$y_hold + 4.0}]
+set y_range [expr {$y_inverter + 8.0}]
+set p_top [expr {$y_range + 7.5}]
 set p_right [expr {[row buf_mirror $left $y_mirror 10 1 DABBAD $mirror_band $mirror] + 1.5}]
 row buf_hold $left $y_hold 2 0.5 H $hold_band $hold
+row buf_hold $left $y_inverter 2 0.5 P $inverter_p_band $inverter_p
+row buf_follower $left $y_range 10 0.5 RR $range_band $range
 ring 0 $p_bottom $p_right $p_top mvnsd mvnsc
 rect nwell -1.0 [expr {$p_bottom - 1.0}] [expr {$p_right + 1.0}] [expr {$p_top + 1.0}]
-foreach y [list [expr {$y_mirror + 3.6}] [expr {$y_mirror - 3.6}] [expr {$y_hold + 0.55}]] {
+foreach y [list [expr {$y_mirror + 3.6}] [expr {$y_mirror - 3.6}] [expr {$y_hold + 0.55}] \
+        [expr {$y_inverter + 0.55}] [expr {$y_range + 3.6}] [expr {$y_range - 3.6}]] {
     tap VIN $y 0 vertical
 }
 
@@ -160,11 +174,11 @@ foreach offset {3.6 -3.6} {
 }
 
 # SPINES
-# One metal 3 spine a net to the right of the wells. C1BOT is last, next to C1B.
+# One metal 3 spine a net to the right of the wells. VIN and C1BOT are last, next to C1A and C1B.
 set top_edge [expr {$d_top + 2.0}]
 set x [expr {max($n_right, $p_right, $d_right) + 2.0}]
 set spine [dict create]
-foreach net {GATE_EN RANGE_HI IFOL SFD DRV OUT C1BOT} {
+foreach net {GATE_EN RANGE_HI RANGE_LO IFOL SFD DRV OUT VIN C1BOT} {
     dict set spine $net $x
     set x [expr {$x + 1.0}]
 }
@@ -197,8 +211,8 @@ dict for {key xs} $taps {
 
 # C1 WIRING
 # OUT runs on metal 4 down the left of both units, with a 2 um stub into each top plate. The stubs
-# are kept short because metal 4 over the plate edge adds to C1. C1BOT joins the C1B plate on
-# metal 3, and C1A's plate drops to the VSS ring through a via stack.
+# are kept short because metal 4 over the plate edge adds to C1. C1BOT joins the C1B plate and VIN
+# the C1A plate on metal 3. The C1BOT spine ends above C1A, so the VIN stub passes below it.
 set y_out [expr {$y_c1b + 5.0}]
 set x_out [dict get $spine OUT]
 dict lappend reach OUT $y_out
@@ -214,10 +228,9 @@ set y_bottom [expr {$y_c1b - 5.0}]
 dict lappend reach C1BOT $y_bottom
 rect metal3 [expr {$x_bottom - 0.2}] [expr {$y_bottom - 0.5}] [expr {$mim_left + 0.5}] [expr {$y_bottom + 0.5}]
 
-rect metal3 [expr {$x_c1a - 1.0}] [expr {$ring_bottom - 0.5}] [expr {$x_c1a + 1.0}] [expr {$y_c1a - 4.7}]
-via1 $x_c1a $ring_bottom horizontal
-rect metal2 [expr {$x_c1a - 0.3}] [expr {$ring_bottom - 0.3}] [expr {$x_c1a + 0.3}] [expr {$ring_bottom + 0.3}]
-via via2 $x_c1a $ring_bottom 0.14
+set x_vin [dict get $spine VIN]
+dict lappend reach VIN $y_c1a
+rect metal3 [expr {$x_vin - 0.2}] [expr {$y_c1a - 0.5}] [expr {$mim_left + 0.5}] [expr {$y_c1a + 0.5}]
 
 # METAL 3 SPINES
 set ports {OUT DRV IFOL GATE_EN RANGE_HI}

@@ -70,9 +70,10 @@ proc riser {x channel1 t1 channel2 t2} {
 
 # RESISTOR ARRAY
 # Three rows of 37 units between end dummies, with a dummy at the centre (18, 1). Every group
-# has its centroid on that centre unit: RB holds the four corner blocks of rows 0 and 2, RM the
-# units (18, 0), (17, 1) and (19, 2), and RT all the rest. A linear gradient in x or y then
-# shifts RT, RM and RB by the same fraction, so FB/VOUT and PGT/VOUT hold to first order.
+# has its centroid on that centre unit: RH holds the units (27, 0) and (9, 2), RB the rest of the
+# four corner blocks of rows 0 and 2, RM the units (18, 0), (17, 1) and (19, 2), and RT all the
+# rest. A linear gradient in x or y then shifts every group by the same fraction, so FB/VOUT,
+# PGT/VOUT and PGH/VOUT hold to first order.
 foreach r {0 1 2} {place insera_div_row [col 18] [row $r]}
 
 # RT from VOUT to PGT, 67 units
@@ -95,19 +96,27 @@ link 2 1 {2 19 B} {1 17 T}
 link 1 1 {1 17 B} {0 18 T}
 
 # FB TAP
-# FB joins the last RM unit to the first RB unit and runs on to CFF and the right edge.
+# FB joins the last RM unit to the first RH unit and runs on to CFF and the right edge.
 link 0 0 {0 18 B} {0 27 B} 43.1
 
-# RB from FB to the switch, 40 units
-run 0 27 36 B
+# RH from FB to PGH, 2 units
+link 1 1 {0 27 T} [col 27]
+riser [col 27] 1 1 2 2
+link 2 2 [col 27] {2 9 B}
+
+# RB from PGH to the switch, 38 units
+# The first run starts at the second RH unit, whose top end is PGH.
+run 2 9 0 B
 run 0 9 0 B
-run 2 0 9 T
+run 0 28 36 T
 run 2 27 36 T
-link 0 1 {0 36 B} {0 9 B}
+link 2 0 {2 0 B} -1.8
+riser -1.8 0 1 2 0
 link 0 1 {0 0 B} -1.8
-link 3 0 -1.8 {2 0 T}
-riser -1.8 0 1 3 0
-link 3 0 {2 9 T} {2 27 T}
+link 0 1 {0 36 B} {0 9 B}
+link 1 1 {0 28 T} [col 28]
+riser [col 28] 1 1 3 0
+link 3 0 [col 28] {2 27 T}
 
 # DUMMIES
 # End dummies strap to the ring on the left and to a VSS bar on the right. The centre dummy is
@@ -154,12 +163,15 @@ link 1 0 {0 26 T} 43.1
 via via2 35.0 [track 1 0]
 rect metal3 34.85 2.8 35.15 [track 1 0]
 
-# PGT TAP
+# PGT AND PGH TAPS
+# Each is taken up to the top edge on metal3.
 rect metal1 [col 18] [expr {[pad 2 T] - 0.2}] [col 19] [expr {[pad 2 T] + 0.2}]
-rect metal1 [expr {[col 19] - 0.125}] [pad 2 T] [expr {[col 19] + 0.125}] [track 3 2]
-via via1 [col 19] [track 3 2]
-via via2 [col 19] [track 3 2]
-rect metal3 [expr {[col 19] - 0.15}] [track 3 2] [expr {[col 19] + 0.15}] 43.9
+foreach c {19 9} {
+    rect metal1 [expr {[col $c] - 0.125}] [pad 2 T] [expr {[col $c] + 0.125}] [track 3 2]
+    via via1 [col $c] [track 3 2]
+    via via2 [col $c] [track 3 2]
+    rect metal3 [expr {[col $c] - 0.15}] [track 3 2] [expr {[col $c] + 0.15}] 43.9
+}
 
 # SUBSTRATE RING
 foreach {x1 y1 x2 y2} {-3.2 -10.3 43.3 -9.7  -3.2 43.3 43.3 43.9  -3.2 -10.3 -2.6 43.9  42.7 -10.3 43.3 43.9} {
@@ -177,6 +189,7 @@ foreach {name layer x1 y1 x2 y2} [list \
         VOUT metal2 42.8 [expr {[track 1 0] - 0.15}] 43.3 [expr {[track 1 0] + 0.15}] \
         FB metal2 42.8 [expr {[track 0 0] - 0.15}] 43.3 [expr {[track 0 0] + 0.15}] \
         PGT metal3 [expr {[col 19] - 0.15}] 43.4 [expr {[col 19] + 0.15}] 43.9 \
+        PGH metal3 [expr {[col 9] - 0.15}] 43.4 [expr {[col 9] + 0.15}] 43.9 \
         VSS metal1 -3.2 10.0 -2.6 10.6 \
         BIAS_EN metal2 42.8 [expr {$ysw - 6.05}] 43.3 [expr {$ysw - 5.75}]] {
     box [um $x1] [um $y1] [um $x2] [um $y2]

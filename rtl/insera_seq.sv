@@ -1,11 +1,20 @@
-// Wake-up, range hand-over and power-good sequencer of the Insera regulator, clocked at 8 MHz.
+// Wake-up, range hand-over, recovery and power-good sequencer of the Insera regulator, clocked at 8 MHz.
 `timescale 1ns/1ps
 
-module insera_seq (
+package insera_seq_states;
+  typedef enum logic [3:0] {
+    OFF, BIAS, RAMP, SEGMENTS, BOOST, SETTLE, ON, TO_LIGHT, TO_HEAVY
+  } state_t;
+endpackage
+
+module insera_seq
+  import insera_seq_states::*;
+(
   input  logic       CLK,
   input  logic       EN,
   input  logic       RANGE,     // 0 light, 1 heavy
-  input  logic       PGCMP,
+  input  logic       PGCMP,     // output inside its window
+  input  logic       SUP_OK,    // VIN, VREF and VDD18 good
   output logic       bias_en,
   output logic       boost,
   output logic       range_hi,
@@ -17,50 +26,81 @@ module insera_seq (
 
   // TIMING IN TICKS
   localparam int BIAS_TICKS    = 2;   // after the synchronizer, so Ramp starts on the 5th edge after EN
-  localparam int BOOST_TIMEOUT = 24;  // from the start of Ramp
+  localparam int BOOST_TIMEOUT = 24;  // from the start of Ramp, or of Boost in a recovery
   localparam int SETTLE_TICKS  = 4;
   localparam int HEAVY_WAIT    = 2;   // range_hi to seg_en[1]
   localparam int SEGMENT_TICKS = 4;   // between segment steps of a hand-over
   localparam int PRELOAD_TAIL  = 2;
   localparam int PG_FILTER     = 8;
 
-  typedef enum logic [3:0] {
-    OFF, BIAS, RAMP, SEGMENTS, BOOST, SETTLE, ON, TO_LIGHT, TO_HEAVY
-  } state_t;
-
   state_t     state, state_next;
-  logic [4:0] count;                  // ticks spent in the present state
-  logic [4:0] wake_count;             // ticks since the start of Ramp
+  logic [4:0] count;                  // ticks spent in the present state, saturating
+  logic [4:0] wake_count;             // ticks since the start of Ramp or of a recovery
   logic [1:0] tail_count;
   logic [$clog2(PG_FILTER)-1:0] low_count;
+  logic       regulated;              // pg has risen since the last Boost
 
   // BIAS ENABLE
+  // The supervisor runs from bias_en, so neither SUP_OK nor the sequencer's state may clear it.
   assign bias_en = EN;
 
+  // RESETS
+  // A falling SUP_OK resets the sequencer asynchronously, as EN does, so every control drops within
+  // a few ns of a supply fault instead of a tick or more later. Its release passes two flops, like
+  // EN's. Before SUP_OK has first been seen high after EN the supervisor is still starting, so it
+  // resets nothing and Bias runs meanwhile. Ramp waits for it instead.
+  logic [1:0] supervisor_sync;
+  logic       supervisor_clear_n, supervised, supervisor_seen, run_n;
+
+  assign supervisor_clear_n = EN && SUP_OK;
+  assign supervised         = supervisor_sync[1];
+  assign run_n              = EN && (supervised || !supervisor_seen);
+
+  always_ff @(posedge CLK or negedge supervisor_clear_n)
+    if (!supervisor_clear_n)
+      supervisor_sync <= '0;
+    else
+      supervisor_sync <= {supervisor_sync[0], 1'b1};
+
+  always_ff @(posedge CLK or negedge EN)
+    if (!EN)
+      supervisor_seen <= 1'b0;
+    else if (supervised)
+      supervisor_seen <= 1'b1;
+
   // SYNCHRONIZERS
+  // EN's own chain is cleared by EN alone, so a wake-up after a supply fault starts in Bias at once.
   // The comparator chain has a third stage so that Boost can see two high samples in a row.
   logic [1:0] enable_sync, range_sync;
   logic [2:0] comparator_sync;
 
   always_ff @(posedge CLK or negedge EN)
-    if (!EN) begin
-      enable_sync     <= '0;
+    if (!EN)
+      enable_sync <= '0;
+    else
+      enable_sync <= {enable_sync[0], 1'b1};
+
+  always_ff @(posedge CLK or negedge run_n)
+    if (!run_n) begin
       range_sync      <= '0;
       comparator_sync <= '0;
     end else begin
-      enable_sync     <= {enable_sync[0], 1'b1};
       range_sync      <= {range_sync[0], RANGE};
       comparator_sync <= {comparator_sync[1:0], PGCMP};
     end
 
   logic enabled, heavy_request, comparator, boost_done, waking, handing_over, regulating_next;
+  logic power_lost, range_hi_next, wake_preload;
 
   assign enabled       = enable_sync[1];
   assign heavy_request = range_sync[1];
   assign comparator    = comparator_sync[1];
-  assign boost_done    = (comparator && comparator_sync[2]) || wake_count == BOOST_TIMEOUT - 1;
+  assign boost_done    = (comparator && comparator_sync[2]) || wake_count >= BOOST_TIMEOUT - 1;
   assign waking        = state == RAMP || state == SEGMENTS || state == BOOST;
   assign handing_over  = state == TO_LIGHT || state == TO_HEAVY;
+
+  // The output has left its window for the whole PG filter after it was once inside it.
+  assign power_lost = regulated && !comparator && low_count == PG_FILTER - 1;
 
   // A hand-over to heavy ends on the edge that raises seg_en[4], so it looks at seg_en[3].
   logic all_segments, last_segment, light_segments, segment_step;
@@ -76,18 +116,21 @@ module insera_seq (
                         : count % SEGMENT_TICKS == SEGMENT_TICKS - 1;
 
   // NEXT STATE
+  // A loss of power good while On runs Boost and Settle again, so the gate slews back at the boosted
+  // rate when a sagging VIN returns. Unused codes fall back to Off and start a fresh wake-up.
   always_comb begin
     state_next = state;
     case (state)
       OFF:      if (enabled) state_next = BIAS;
-      BIAS:     if (count == BIAS_TICKS - 1) state_next = RAMP;
+      BIAS:     if (count >= BIAS_TICKS - 1 && supervised) state_next = RAMP;
       RAMP:     state_next = SEGMENTS;
       SEGMENTS: if (all_segments && boost_done) state_next = SETTLE;
                 else if (all_segments) state_next = BOOST;
       BOOST:    if (boost_done) state_next = SETTLE;
-      SETTLE:   if (count == SETTLE_TICKS - 1 && heavy_request) state_next = ON;
-                else if (count == SETTLE_TICKS - 1) state_next = TO_LIGHT;
-      ON:       if (range_hi && !heavy_request) state_next = TO_LIGHT;
+      SETTLE:   if (count >= SETTLE_TICKS - 1 && range_hi && !heavy_request) state_next = TO_LIGHT;
+                else if (count >= SETTLE_TICKS - 1) state_next = ON;
+      ON:       if (power_lost) state_next = BOOST;
+                else if (range_hi && !heavy_request) state_next = TO_LIGHT;
                 else if (!range_hi && heavy_request) state_next = TO_HEAVY;
       TO_LIGHT: if (light_segments) state_next = ON;
       TO_HEAVY: if (last_segment && segment_step) state_next = ON;
@@ -97,9 +140,24 @@ module insera_seq (
 
   assign regulating_next = state_next == ON || state_next == TO_LIGHT || state_next == TO_HEAVY;
 
+  always_comb begin
+    range_hi_next = range_hi;
+    if (state_next == OFF)
+      range_hi_next = 1'b0;
+    else if (state_next == BIAS || state_next == TO_HEAVY)
+      range_hi_next = 1'b1;
+    else if (state == TO_LIGHT && state_next == ON)
+      range_hi_next = 1'b0;
+  end
+
+  // The preload belongs to the wake-up alone. A recovery from On runs without it.
+  assign wake_preload = preload && state != ON
+                        && (state_next == SEGMENTS || state_next == BOOST || state_next == SETTLE
+                            || state_next == TO_LIGHT);
+
   // STATE AND CONTROLS
-  always_ff @(posedge CLK or negedge EN)
-    if (!EN) begin
+  always_ff @(posedge CLK or negedge run_n)
+    if (!run_n) begin
       state      <= OFF;
       count      <= '0;
       wake_count <= '0;
@@ -111,23 +169,24 @@ module insera_seq (
       preload    <= 1'b0;
     end else begin
       state      <= state_next;
-      count      <= state_next == state ? count + 1'b1 : '0;
-      wake_count <= waking ? wake_count + 1'b1 : '0;
+      count      <= state_next != state ? '0 : count == '1 ? count : count + 1'b1;
+      wake_count <= !waking ? '0 : wake_count == '1 ? wake_count : wake_count + 1'b1;
 
-      boost   <= state_next == BIAS || state_next == RAMP || state_next == SEGMENTS || state_next == BOOST;
-      gate_en <= state_next != OFF && state_next != BIAS;
+      boost    <= state_next == BIAS || state_next == RAMP || state_next == SEGMENTS || state_next == BOOST;
+      gate_en  <= state_next != OFF && state_next != BIAS;
+      range_hi <= range_hi_next;
 
-      if (state_next == BIAS || state_next == TO_HEAVY)
-        range_hi <= 1'b1;
-      else if (state == TO_LIGHT && state_next == ON)
-        range_hi <= 1'b0;
-
-      if (state_next == RAMP)
+      // In On, Boost and Settle the word is rewritten from range_hi on every tick, so an upset heals.
+      if (state_next == OFF || state_next == BIAS)
+        seg_en <= '0;
+      else if (state_next == RAMP)
         seg_en <= 5'b00001;
       else if (state_next == SEGMENTS || (state == TO_HEAVY && segment_step))
         seg_en <= {seg_en[3:0], 1'b1};
       else if (state_next == TO_LIGHT && (state != TO_LIGHT || segment_step))
         seg_en <= {1'b0, seg_en[4:2], 1'b1};
+      else if (state_next == ON || state_next == BOOST || state_next == SETTLE)
+        seg_en <= range_hi_next ? 5'b11111 : 5'b00001;
 
       // Preload covers the wake-up and holds two ticks past the hand-over that ends it. Hand-overs
       // from On run without it: switching the preload in either range moves the output more than the
@@ -137,28 +196,30 @@ module insera_seq (
         preload    <= 1'b1;
       end else begin
         tail_count <= tail_count != 0 ? tail_count - 1'b1 : '0;
-        preload    <= state_next == RAMP || state_next == SEGMENTS || state_next == BOOST
-                      || state_next == SETTLE
-                      || (state_next == TO_LIGHT && preload) || tail_count > 1;
+        preload    <= state_next == RAMP || wake_preload || (tail_count > 1 && state_next == ON);
       end
     end
 
   // POWER GOOD
   // pg clears only after PG_FILTER low samples in a row, so a gate-driver pulse does not reach it.
-  always_ff @(posedge CLK or negedge EN)
-    if (!EN) begin
+  always_ff @(posedge CLK or negedge run_n)
+    if (!run_n) begin
       pg        <= 1'b0;
       low_count <= '0;
-    end else if (!regulating_next) begin
-      pg        <= 1'b0;
-      low_count <= '0;
-    end else if (comparator) begin
-      pg        <= 1'b1;
-      low_count <= '0;
-    end else if (low_count == PG_FILTER - 1) begin
-      pg        <= 1'b0;
+      regulated <= 1'b0;
     end else begin
-      low_count <= low_count + 1'b1;
+      regulated <= regulating_next && (regulated || pg);
+      if (!regulating_next) begin
+        pg        <= 1'b0;
+        low_count <= '0;
+      end else if (comparator) begin
+        pg        <= 1'b1;
+        low_count <= '0;
+      end else if (low_count == PG_FILTER - 1) begin
+        pg        <= 1'b0;
+      end else begin
+        low_count <= low_count + 1'b1;
+      end
     end
 
 endmodule

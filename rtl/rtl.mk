@@ -18,7 +18,7 @@ seq_tb: $(SEQ_TB_VVP)
 	vvp -n $< | tee build/rtl/insera_seq_tb.log
 	@grep -q '^failures = 0$$' build/rtl/insera_seq_tb.log && grep -q '^unknown_outputs = 0$$' build/rtl/insera_seq_tb.log
 
-$(SEQ_TB_VVP): tests/cases/seq/insera_seq_tb.sv rtl/insera_seq.sv | build/rtl
+$(SEQ_TB_VVP): rtl/insera_seq.sv tests/cases/seq/insera_seq_tb.sv | build/rtl
 	@command -v iverilog >/dev/null || { echo "make: iverilog is not on PATH, so $@ cannot be built"; exit 1; }
 	iverilog -g2012 -Wall -s insera_seq_tb -o $@ $^
 

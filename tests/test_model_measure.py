@@ -5,7 +5,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "model"))
-from measure import read_wave, wake_error, wake_time  # noqa: E402
+from measure import peak, peak_error_mv, read_wave, wake_error, wake_time  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
 
@@ -82,6 +82,70 @@ class WakeError(unittest.TestCase):
         for model, circuit in ((1.0, 0.0), (0.0, 1.0), (1.0, -2.0), (math.nan, 1.0)):
             with self.assertRaises(ValueError):
                 wake_error(model, circuit)
+
+
+class Peak(unittest.TestCase):
+    def overshoot(self):
+        """A ramp from 3.0 V to a 3.45 V peak at 2.0 us, then down to 3.3 V at 0.5 V/us."""
+        times = [k * 1e-9 for k in range(12001)]
+        values = []
+        for t in times:
+            if t < 1.7e-6:
+                values.append(3.0)
+            elif t < 2.0e-6:
+                values.append(3.0 + 1.5e6 * (t - 1.7e-6))
+            else:
+                values.append(max(3.3, 3.45 - 0.5e6 * (t - 2.0e-6)))
+        return times, values
+
+    def test_known_answer(self):
+        times, values = self.overshoot()
+        self.assertAlmostEqual(peak(times, values, 1e-6, 12e-6), 3.45, places=6)
+
+    def test_window_excludes_the_peak(self):
+        # From 2.1 us on the highest point is the window's own start, 3.45 - 0.05 V
+        times, values = self.overshoot()
+        self.assertAlmostEqual(peak(times, values, 2.1e-6, 12e-6), 3.40, places=6)
+
+    def test_window_edge_between_samples(self):
+        # Samples 1 us apart on a 1 V/us rise: the end of the window at 2.5 us reads 2.5 V, not 2 V
+        times = [0.0, 1e-6, 2e-6, 3e-6]
+        values = [0.0, 1.0, 2.0, 3.0]
+        self.assertAlmostEqual(peak(times, values, 0.5e-6, 2.5e-6), 2.5, places=9)
+
+    def test_higher_bump_in_either_order(self):
+        # Bumps of 3.35 and 3.40 V: the higher one wins whether it comes first or second
+        times = [k * 1e-9 for k in range(4001)]
+
+        def bumps(first, second):
+            return [3.3 + (first if 1e-6 <= t <= 1.5e-6 else second if 2.5e-6 <= t <= 3e-6 else 0.0) for t in times]
+
+        self.assertAlmostEqual(peak(times, bumps(0.05, 0.10), 0.0, 4e-6), 3.40, places=9)
+        self.assertAlmostEqual(peak(times, bumps(0.10, 0.05), 0.0, 4e-6), 3.40, places=9)
+
+    def test_sign_of_the_peak(self):
+        # A dip is not a peak: the highest value is the level before it
+        times = [k * 1e-9 for k in range(3001)]
+        values = [3.3 - (0.2 if 1e-6 <= t <= 2e-6 else 0.0) for t in times]
+        self.assertAlmostEqual(peak(times, values, 0.0, 3e-6), 3.3, places=9)
+
+    def test_window_outside_record(self):
+        times, values = self.overshoot()
+        with self.assertRaises(ValueError):
+            peak(times, values, 1e-6, 13e-6)
+        with self.assertRaises(ValueError):
+            peak(times, values, 3e-6, 2e-6)
+
+
+class PeakError(unittest.TestCase):
+    def test_known_answer_both_orders(self):
+        self.assertAlmostEqual(peak_error_mv(3.45, 3.40), 50.0)
+        self.assertAlmostEqual(peak_error_mv(3.40, 3.45), -50.0)
+
+    def test_bad_peaks(self):
+        for model, circuit in ((math.nan, 3.4), (3.4, math.inf)):
+            with self.assertRaises(ValueError):
+                peak_error_mv(model, circuit)
 
 
 class ReadWave(unittest.TestCase):

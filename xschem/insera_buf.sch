@@ -54,23 +54,42 @@ T {opens the follower while the pass gate is tied to VIN} 260 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1A W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 1 {name=l17 lab=OUT}
-C {lab_pin.sym} 500 -70 0 1 {name=l18 lab=VSS}
-T {C1 light, 0.2 pF} 530 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -70 0 1 {name=l18 lab=VIN}
+T {C1 light, 0.2 pF; on VIN, so the amplifier output and the pass gate ride a fast VIN step} 530 -110 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C1B W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 700 -70 0 1 {name=l20 lab=C1BOT}
 T {C1 heavy adds 0.8 pF} 730 -110 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 50 0 0 {name=MRS W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 50 0 0 {name=MRS W=20 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 700 20 0 1 {name=l21 lab=C1BOT}
-C {lab_pin.sym} 660 50 0 0 {name=l22 lab=RANGE_HI}
-C {lab_pin.sym} 700 50 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 700 80 0 1 {name=l24 lab=VSS}
-T {range switch: 300 Ohm keeps its zero above 500 MHz} 740 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 20 0 1 {name=l21 lab=VIN}
+C {lab_pin.sym} 660 50 0 0 {name=l22 lab=RANGE_LO}
+C {lab_pin.sym} 700 50 0 1 {name=l23 lab=VIN}
+C {lab_pin.sym} 700 80 0 1 {name=l24 lab=C1BOT}
+T {range switch to VIN: 400 Ohm at 3.8 V keeps its zero above 500 MHz. Off in the light range, its junction and channel leakage hold C1BOT near VIN} 740 40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 200 0 0 {name=MRIP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 170 0 1 {name=l31 lab=VIN}
+C {lab_pin.sym} 660 200 0 0 {name=l32 lab=RANGE_HI}
+C {lab_pin.sym} 700 200 0 1 {name=l33 lab=VIN}
+C {lab_pin.sym} 700 230 0 1 {name=l34 lab=RANGE_LO}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 330 0 0 {name=MRIN W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 300 0 1 {name=l35 lab=RANGE_LO}
+C {lab_pin.sym} 660 330 0 0 {name=l36 lab=RANGE_HI}
+C {lab_pin.sym} 700 330 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 700 360 0 1 {name=l38 lab=VSS}
+T {range inverter for the switch} 740 320 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MOP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

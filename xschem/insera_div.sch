@@ -8,8 +8,9 @@ T {Output divider of 110 equal res_high_po units with a feed-forward capacitor; 
 C {iopin.sym} -400 -340 0 0 {name=p1 lab=VOUT}
 C {opin.sym} -400 -310 0 0 {name=p2 lab=FB}
 C {opin.sym} -400 -280 0 0 {name=p3 lab=PGT}
-C {iopin.sym} -400 -250 0 0 {name=p4 lab=VSS}
-C {ipin.sym} -400 -220 0 0 {name=p5 lab=BIAS_EN}
+C {opin.sym} -400 -250 0 0 {name=p6 lab=PGH}
+C {iopin.sym} -400 -220 0 0 {name=p4 lab=VSS}
+C {ipin.sym} -400 -190 0 0 {name=p5 lab=BIAS_EN}
 
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RT[66:0] W=0.35 L=10.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=VOUT,NT[65:0]}
@@ -23,11 +24,17 @@ C {lab_pin.sym} 0 30 0 1 {name=l5 lab=NM[1:0],FB}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=VSS}
 T {3 units PGT to FB: PGT is 1.2 V at 93.0 % of 3.3 V} 40 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RB[39:0] W=0.35 L=10.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 1 {name=l7 lab=FB,NB[38:0]}
-C {lab_pin.sym} 0 230 0 1 {name=l8 lab=NB[38:0],DB}
+C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=RH[1:0] W=0.35 L=10.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 70 0 1 {name=l16 lab=FB,NH0}
+C {lab_pin.sym} 0 130 0 1 {name=l17 lab=NH0,PGH}
+C {lab_pin.sym} -20 100 0 0 {name=l18 lab=VSS}
+T {2 units FB to PGH: PGH is 1.2 V at 105.3 % of 3.3 V} 40 90 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RB[37:0] W=0.35 L=10.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 170 0 1 {name=l7 lab=PGH,NB[36:0]}
+C {lab_pin.sym} 0 230 0 1 {name=l8 lab=NB[36:0],DB}
 C {lab_pin.sym} -20 200 0 0 {name=l9 lab=VSS}
-T {40 units FB to the switch: FB is 4/11 of VOUT} 40 190 0 0 0.2 0.2 {}
+T {38 units PGH to the switch: with RH, FB is 4/11 of VOUT} 40 190 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=MSW W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -17,11 +17,14 @@ T {FB} 65 -66 0 1 0.2 0.2 {}
 L 4 -90 -40 -70 -40 {}
 B 5 -92.5 -42.5 -87.5 -37.5 {name=PGT dir=out}
 T {PGT} -65 -46 0 0 0.2 0.2 {}
+L 4 -90 -20 -70 -20 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=PGH dir=out}
+T {PGH} -65 -26 0 0 0.2 0.2 {}
 L 4 90 -40 70 -40 {}
 B 5 87.5 -42.5 92.5 -37.5 {name=VSS dir=inout}
 T {VSS} 65 -46 0 1 0.2 0.2 {}
-L 4 -90 -20 -70 -20 {}
-B 5 -92.5 -22.5 -87.5 -17.5 {name=BIAS_EN dir=in}
-T {BIAS_EN} -65 -26 0 0 0.2 0.2 {}
+L 4 -90 0 -70 0 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=BIAS_EN dir=in}
+T {BIAS_EN} -65 -6 0 0 0.2 0.2 {}
 T {@symname} -60 -110 0 0 0.25 0.25 {}
 T {@name} -60 85 0 0 0.2 0.2 {}

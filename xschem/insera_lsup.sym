@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -50 60 50 {}
+B 4 -60 -50 60 70 {}
 L 4 -80 -30 -60 -30 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=VDD18 dir=inout}
 T {VDD18} -55 -36 0 0 0.2 0.2 {}
@@ -23,5 +23,8 @@ T {A} -55 24 0 0 0.2 0.2 {}
 L 4 60 -30 80 -30 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=Y dir=out}
 T {Y} 55 -36 0 1 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=HOLD dir=in}
+T {HOLD} -55 44 0 0 0.2 0.2 {}
 T {@symname} -50 -80 0 0 0.25 0.25 {}
-T {@name} -50 55 0 0 0.2 0.2 {}
+T {@name} -50 75 0 0 0.2 0.2 {}

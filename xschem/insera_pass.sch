@@ -187,7 +187,7 @@ C {lab_pin.sym} 580 200 0 0 {name=lgn2 lab=GATE_EN}
 C {lab_pin.sym} 620 200 0 1 {name=lgn3 lab=VSS}
 C {lab_pin.sym} 620 230 0 1 {name=lgn4 lab=VSS}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MPD W=0.5 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MPD W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 820 170 0 1 {name=lpd1 lab=VOUT}
 C {lab_pin.sym} 780 200 0 0 {name=lpd2 lab=GATE_ENB}
 C {lab_pin.sym} 820 200 0 1 {name=lpd3 lab=VSS}
 C {lab_pin.sym} 820 230 0 1 {name=lpd4 lab=VSS}
-T {about 100 kOhm: holds VOUT near VSS against pass leakage while the gate is tied, and barely loads a pre-charged output during the bias step} 860 190 0 0 0.2 0.2 {}
+T {about 2 kOhm: takes the 2 nF output below 100 mV within 20 us of the gate being tied, so a supervisor shutdown leaves no charged output, and holds VOUT near VSS against pass leakage} 860 190 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RPL W=2.85 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 70 0 1 {name=lrp1 lab=VOUT}

@@ -71,3 +71,26 @@ def wake_error(t_model, t_circuit):
     if not (t_circuit > 0 and t_model > 0):
         raise ValueError("wake-up times must be positive")
     return 100.0 * abs(t_model - t_circuit) / t_circuit
+
+
+def peak(times, values, start, stop):
+    """Highest value in [start, stop], the window's ends interpolated."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError("the peak window lies outside the record")
+    highest = None
+    for k in range(len(times)):
+        if start <= times[k] <= stop:
+            highest = values[k] if highest is None else max(highest, values[k])
+    for edge in (start, stop):
+        k = next(k for k in range(1, len(times)) if times[k] >= edge)
+        share = (edge - times[k - 1]) / (times[k] - times[k - 1])
+        edge_value = values[k - 1] + share * (values[k] - values[k - 1])
+        highest = edge_value if highest is None else max(highest, edge_value)
+    return highest
+
+
+def peak_error_mv(v_model, v_circuit):
+    """Model peak less the circuit's, in mV."""
+    if not (math.isfinite(v_model) and math.isfinite(v_circuit)):
+        raise ValueError("peaks must be finite")
+    return 1000.0 * (v_model - v_circuit)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs, model parameters, the model in Icarus and the transistor wake-up."""
+"""Model bench: block runs, model parameters, the model in Icarus and the transistor wake-ups."""
 
 import math
 import os
@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import read_wave, wake_error, wake_time  # noqa: E402
+from measure import peak, peak_error_mv, read_wave, wake_error, wake_time  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches/model"
@@ -23,8 +23,11 @@ set ngbehavior=hsa
 """
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
-# EN of the wake-up bench at mid-supply
+# EN of the wake-up benches at mid-supply
 T_ENABLE = 1.006e-6
+
+# Pass current table of the iv run, every 0.15 V of gate drive from 0 to 3 V
+PASS_POINTS = 21
 
 RUNNING = []
 
@@ -97,57 +100,101 @@ def figures(run):
 
 
 def parameters(env):
-    """Block runs, side by side: bias, loop in each configuration, hand-over, pass device,
-    comparator, then the gate with the slew run's rate."""
+    """Block runs, side by side, then the amplifier output and follower run with the follower
+    current of the currents run."""
     decks = {
         "bias": ("t_bias",),
-        "slew": ("sr_boost", "sr_normal", "tau_heavy", "tau_heavy_10m", "rload_heavy", "vreg_heavy"),
-        "light": ("tau_light", "rload_light", "vreg_light"),
-        "handover": ("handover_drop", "handover_rise"),
-        "pass": ("r_heavy", "r_light"),
-        "pgcomp": ("v_pg_fall", "v_pg_rise", "t_cmp"),
+        "currents": ("i_tail_light", "i_tail_heavy", "i_tail_light_boost", "i_tail_boost", "track_tail",
+                     "track_tail_boost", "i_sink_light", "i_sink_heavy", "i_sink_light_boost", "i_sink_boost",
+                     "track_sink", "i_fol_light", "i_fol_heavy", "i_fol_light_boost", "i_fol_boost", "track_fol"),
+        "iv": ("sense_ratio", "c_gate", "r_preload", *(f"pass_i_{k}" for k in range(PASS_POINTS))),
+        "ea": ("v_lin", "ea_i_sat", "i_sat_boost", "v_top"),
+        "release": ("sr_release", "t_hold"),
+        "slew": ("rload_heavy", "vreg_heavy"),
+        "light": ("rload_light", "vreg_light"),
+        "pass": ("r_heavy", "r_light", "v_gate_min"),
+        "window": ("v_pg_fall", "v_pg_rise", "v_pg_high", "v_pg_high_fall", "t_cmp", "i_clamp", "v_clamp"),
+        "sup": ("t_sup", "v_lock_rise", "v_lock_fall"),
+        "soft": ("t_soft",),
     }
-    runs = {name: simulate(BENCH / f"{name}.sp", env, wanted=wanted) for name, wanted in decks.items()}
-    found = figures(runs.pop("slew"))
 
-    # The gate delay is taken to the start of a ramp at the boosted slew
-    gate = simulate(BENCH / "gate.sp", env, {"sr_boost": found["sr_boost"]}, ("t_gate",))
-    for run in (*runs.values(), gate):
+    runs = {name: simulate(BENCH / f"{name}.sp", env, wanted=wanted) for name, wanted in decks.items()}
+    found = figures(runs.pop("currents"))
+    buf = simulate(BENCH / "buf.sp", env, {"i_fol": found["i_fol_heavy"]}, ("c1_heavy", "c1_light", "v_shift", "cc"))
+    for run in (*runs.values(), buf):
         found.update(figures(run))
 
-    return {
+    # The release's slew holds the whole amplifier output node, the buffer's run the buffer alone.
+    # The difference is the amplifier's own share, which the light range has too.
+    c1_heavy = found["i_sat_boost"] / found["sr_release"]
+    c1_light = found["c1_light"] + c1_heavy - found["c1_heavy"]
+    values = {
         "T_BIAS": found["t_bias"],
-        "T_GATE": found["t_gate"],
-        "SR_BOOST": found["sr_boost"],
-        "SR_NORMAL": found["sr_normal"],
-        "TAU_HEAVY": found["tau_heavy"],
-        "TAU_HEAVY_10M": found["tau_heavy_10m"],
-        "TAU_LIGHT": found["tau_light"],
+        "I_TAIL_LIGHT": found["i_tail_light"],
+        "I_TAIL_HEAVY": found["i_tail_heavy"],
+        "I_TAIL_LBOOST": found["i_tail_light_boost"],
+        "I_TAIL_BOOST": found["i_tail_boost"],
+        "TRACK_TAIL": found["track_tail"],
+        "TRACK_TAIL_BOOST": found["track_tail_boost"],
+        "I_FOL_LIGHT": found["i_fol_light"],
+        "I_FOL_HEAVY": found["i_fol_heavy"],
+        "I_FOL_LBOOST": found["i_fol_light_boost"],
+        "I_FOL_BOOST": found["i_fol_boost"],
+        "TRACK_FOL": found["track_fol"],
+        "I_SINK_LIGHT": found["i_sink_light"],
+        "I_SINK_HEAVY": found["i_sink_heavy"],
+        "I_SINK_LBOOST": found["i_sink_light_boost"],
+        "I_SINK_BOOST": found["i_sink_boost"],
+        "TRACK_SINK": found["track_sink"],
+        "SAT_TAIL": found["ea_i_sat"] / found["i_tail_heavy"],
+        "SAT_SINK": found["i_sat_boost"] / found["i_sink_boost"],
+        "SENSE_RATIO": found["sense_ratio"],
+        "V_LIN": found["v_lin"],
+        "T_HOLD": max(found["t_hold"], 0.0),
+        "T_SOFT": found["t_soft"],
+        "C1_HEAVY": c1_heavy,
+        "C1_LIGHT": c1_light,
+        "C_CC": found["cc"],
+        "V_TOP": found["v_top"],
+        "V_SHIFT": found["v_shift"],
+        "C_GATE": found["c_gate"],
+        "V_GATE_MIN": found["v_gate_min"],
         "R_HEAVY": found["r_heavy"],
         "R_LIGHT": found["r_light"],
         "VREG_LIGHT": found["vreg_light"],
         "RLOAD_LIGHT": found["rload_light"],
         "VREG_HEAVY": found["vreg_heavy"],
         "RLOAD_HEAVY": found["rload_heavy"],
-        "HANDOVER_DROP": found["handover_drop"],
-        "HANDOVER_RISE": found["handover_rise"],
         "PG_FALL": found["v_pg_fall"] / found["vreg_heavy"],
         "PG_RISE": found["v_pg_rise"] / found["vreg_heavy"],
         "T_CMP": found["t_cmp"],
+        "R_PRELOAD": found["r_preload"],
     }
+    values.update({
+        "PG_HIGH": found["v_pg_high"] / found["vreg_heavy"],
+        "PG_HIGH_FALL": found["v_pg_high_fall"] / found["vreg_heavy"],
+        "I_CLAMP": found["i_clamp"],
+        "V_CLAMP": max(found["v_clamp"], 1e-3),
+        "T_SUP": found["t_sup"],
+        "V_LOCK_RISE": found["v_lock_rise"],
+        "V_LOCK_FALL": found["v_lock_fall"],
+    })
+    values.update({f"PASS_I_{k}": found[f"pass_i_{k}"] for k in range(PASS_POINTS)})
+    return values
 
 
-def model_wake(env, values):
-    """The model under the wake-up bench's stimulus in Icarus, and its wake-up time."""
-    folder = Path(env["SIGNOFF_DIR"]) / "model"
+def model_run(env, values, name, vin, range_value, load, v_start, stop):
+    """One run of the model in Icarus under a transistor bench's stimulus, returning its output."""
+    folder = Path(env["SIGNOFF_DIR"]) / f"model_{name}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / "params.txt").write_text("".join(f"{name} {value:.6e}\n" for name, value in values.items()))
+    (folder / "params.txt").write_text("".join(f"{key} {value:.6e}\n" for key, value in values.items()))
     image = folder / "wake_tb.vvp"
     sources = [ROOT / "rtl/insera_seq.sv", ROOT / "rtl/insera_ldo_model.sv", BENCH / "wake_tb.sv"]
     for command in (["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
-                    ["vvp", "-n", str(image), f"+insera_params={folder / 'params.txt'}",
-                     f"+vin={env['SIGNOFF_VDD']}", f"+wave={folder / 'wave.txt'}"]):
+                    ["vvp", "-n", str(image), f"+insera_params={folder / 'params.txt'}", f"+vin={vin}",
+                     f"+range={range_value}", f"+load={load}", f"+vstart={v_start}", f"+stop={stop}",
+                     f"+wave={folder / 'wave.txt'}"]):
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         output = result.stdout + result.stderr
         (folder / "run.log").open("a").write(output)
@@ -155,25 +202,42 @@ def model_wake(env, values):
             fail(f"{command[0]} failed, see {folder / 'run.log'}")
     if f"insera_ldo_model: {len(values)} parameters from" not in output:
         fail(f"the model did not read the {len(values)} parameters, see {folder / 'run.log'}")
-    times, vout = read_wave(folder / "wave.txt")
-    return wake_time(times, vout, T_ENABLE, 5e-6, 6e-6)
+    return read_wave(folder / "wave.txt")
 
 
 def main():
     env = environment()
-    circuit = simulate(BENCH / "wake.sp", env, wanted=("t_wake",))
+    vin = env["SIGNOFF_VDD"]
+    circuits = {
+        "wake": simulate(BENCH / "wake.sp", env, wanted=("t_wake",)),
+        "wake_light": simulate(BENCH / "wake_light.sp", env, wanted=("t_wake_light",)),
+        "precharged": simulate(BENCH / "precharged.sp", env, wanted=("v_peak",)),
+    }
     try:
         values = parameters(env)
-        t_model = model_wake(env, values) * 1e6
+        times, vout = model_run(env, values, "wake", vin, 1, 1e-3, 0.0, 6e-6)
+        t_model = wake_time(times, vout, T_ENABLE, 5e-6, 6e-6) * 1e6
+        times, vout = model_run(env, values, "wake_light", vin, 0, 10e-6, 0.0, 20e-6)
+        t_light_model = wake_time(times, vout, T_ENABLE, 18e-6, 20e-6) * 1e6
+        times, vout = model_run(env, values, "precharged", vin, 1, 1e-3, 3.0, 12e-6)
+        peak_model = peak(times, vout, 1e-6, 12e-6)
     except ValueError as error:
         fail(str(error))
-    t_circuit = figures(circuit)["t_wake"]
+    t_circuit = figures(circuits["wake"])["t_wake"]
+    t_light_circuit = figures(circuits["wake_light"])["t_wake_light"]
+    peak_circuit = figures(circuits["precharged"])["v_peak"]
 
     for name, value in values.items():
         print(f"parameter {name} {value:.4e}")
     print(f"t_wake_model = {t_model:.4f}")
     print(f"t_wake_circuit = {t_circuit:.4f}")
     print(f"wake_err = {wake_error(t_model, t_circuit):.3f}")
+    print(f"t_wake_light_model = {t_light_model:.4f}")
+    print(f"t_wake_light_circuit = {t_light_circuit:.4f}")
+    print(f"wake_light_err = {wake_error(t_light_model, t_light_circuit):.3f}")
+    print(f"peak_precharged_model = {peak_model:.4f}")
+    print(f"peak_precharged_circuit = {peak_circuit:.4f}")
+    print(f"peak_precharged_err_mv = {peak_error_mv(peak_model, peak_circuit):.1f}")
 
 
 if __name__ == "__main__":

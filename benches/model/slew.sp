@@ -3,7 +3,7 @@ Insera model slew: output slew, boosted and not, loop time constant and load reg
 .include $ROOT/benches/lib/fixture.spice
 
 vin vin 0 {vdd}
-xdut vin 0 vout vref pgate pgate pgt icmp en boost range en en en en en en pre insera_reg
+xdut vin 0 vout vref pgate pgate pgt icmp en boost range en en en en en en pre pgh insera_reg
 xcmp icmp icmp vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CONTROLS

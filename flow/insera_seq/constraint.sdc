@@ -12,8 +12,9 @@ set_timing_derate -late 1.05
 # INPUTS
 set_input_transition 0.5 [all_inputs]
 
-# EN is the asynchronous reset, released through enable_sync, and RANGE and PGCMP pass their own synchronizers.
-set_false_path -from [get_ports {EN RANGE PGCMP}]
+# EN and SUP_OK are asynchronous resets, each released through its own synchronizer, and RANGE and
+# PGCMP pass their own synchronizers.
+set_false_path -from [get_ports {EN SUP_OK RANGE PGCMP}]
 
 # OUTPUTS
 # Each output drives a level shifter, whose 20 ns delay is taken out of the tick.

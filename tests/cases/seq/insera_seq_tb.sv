@@ -3,7 +3,7 @@
 
 module insera_seq_tb;
 
-  logic       CLK = 1'b0, EN, RANGE = 1'b1, PGCMP = 1'b0;
+  logic       CLK = 1'b0, EN, RANGE = 1'b1, PGCMP = 1'b0, SUP_OK = 1'b1;
   logic       bias_en, boost, range_hi, gate_en, preload, pg;
   logic [4:0] seg_en;
 
@@ -72,10 +72,11 @@ module insera_seq_tb;
     #20;
   endtask
 
-  task automatic wake(logic range_value);
+  task automatic wake(logic range_value, logic supply_good = 1'b1);
     EN = 1'b0;
     PGCMP = 1'b0;
     RANGE = range_value;
+    SUP_OK = supply_good;
     repeat (3) @(negedge CLK);
     for (int n = 0; n <= LAST_EDGE; n++)
       trace[n] = 'x;
@@ -97,6 +98,64 @@ module insera_seq_tb;
     expect_edge({name, " seg4 rise"}, first_edge(SEG4, 1), 9);
     expect_edge({name, " boost fall"}, first_edge(BOOST, 0, 3), settle);
   endtask
+
+  // SUPPLY FAULT
+  // SUP_OK falls mid-cycle after ticks_in edges in the named state, stays low for 4 ticks and returns.
+  // Its release passes two flops as EN's does, so the fresh wake-up keeps the step table from the
+  // return, with the comparator already high.
+  task automatic supply_fault(string state_name, logic range_value, int ticks_in);
+    string what = {"SUP_OK low in ", state_name, range_value ? " (heavy)" : " (light)"};
+    int    fault_edge, return_edge;
+
+    wake(range_value);
+    fork
+      begin
+        after_edge(12);
+        PGCMP = 1'b1;
+      end
+    join_none
+    if (state_name == "TO_LIGHT" || state_name == "TO_HEAVY") begin
+      wait_state(what, "ON", 60);
+      after_edge(edge_count + 4);
+      RANGE = !range_value;
+    end
+    wait_state(what, state_name, 60);
+    repeat (ticks_in) @(posedge CLK);
+    #10;
+    if (dut.state.name() != state_name) begin
+      failures++;
+      $display("FAIL %s: the sequencer is in %s", what, dut.state.name());
+    end
+    fault_edge = edge_count;
+    SUP_OK = 1'b0;
+    #1 expect_true({what, ": controls low at once"}, outputs === 11'b1_0_0_0_00000_0_0);
+    after_edge(fault_edge + 4);
+    expect_true({what, ": controls stay low"}, trace[fault_edge + 1] === 11'b1_0_0_0_00000_0_0
+                && changes(BOOST, fault_edge + 1, fault_edge + 4) == 0 && outputs === 11'b1_0_0_0_00000_0_0);
+    SUP_OK = 1'b1;
+    return_edge = edge_count;
+    after_edge(return_edge + 24);
+    expect_edge({what, ": boost rise"}, first_edge(BOOST, 1, fault_edge + 1), return_edge + 3);
+    expect_edge({what, ": range_hi rise"}, first_edge(RANGE_HI, 1, fault_edge + 1), return_edge + 3);
+    expect_edge({what, ": gate_en rise"}, first_edge(GATE_EN, 1, fault_edge + 1), return_edge + 5);
+    expect_edge({what, ": preload rise"}, first_edge(PRELOAD, 1, fault_edge + 1), return_edge + 5);
+    expect_edge({what, ": seg4 rise"}, first_edge(SEG4, 1, fault_edge + 1), return_edge + 9);
+    expect_edge({what, ": boost fall"}, first_edge(BOOST, 0, return_edge + 3), return_edge + 10);
+    expect_edge({what, ": pg rise"}, first_edge(PG, 1, fault_edge + 1), return_edge + 14);
+  endtask
+
+  task automatic wait_state(string what, string name, int limit);
+    for (int n = 0; n < limit; n++) begin
+      if (dut.state.name() == name) return;
+      @(posedge CLK);
+      #2;
+    end
+    failures++;
+    $display("FAIL %s: the sequencer did not reach %s within %0d ticks", what, name, limit);
+  endtask
+
+  // STATE CODES
+  localparam int TO_HEAVY_CODE = int'(insera_seq_states::TO_HEAVY);
 
   // SCENARIOS
   initial begin
@@ -213,7 +272,12 @@ module insera_seq_tb;
     PGCMP = 1'b1;
     after_edge(70);
     expect_edge("pg kept through 7 low ticks", first_edge(PG, 0, 14), 60);
-    expect_edge("pg back after the comparator", first_edge(PG, 1, 60), 61);
+    expect_edge("recovery boost rise", first_edge(BOOST, 1, 10), 60);
+    expect_edge("recovery boost fall", first_edge(BOOST, 0, 60), 62);
+    expect_edge("pg back after Settle", first_edge(PG, 1, 60), 66);
+    expect_edge("recovery without preload", first_edge(PRELOAD, 1, 21), -1);
+    expect_true("recovery keeps every segment", changes(SEG4, 9, 70) == 0 && changes(SEG1, 6, 70) == 0
+                && changes(GATE_EN, 5, 70) == 0 && changes(RANGE_HI, 3, 70) == 0);
 
     // Shutdown is asynchronous: EN falls mid-cycle during a hand-over
     wake(1'b1);
@@ -237,6 +301,140 @@ module insera_seq_tb;
     release CLK;
     repeat (3) @(posedge CLK);
     #5;
+
+    // Recovery in the light range keeps seg0 alone and range_hi low
+    wake(1'b0);
+    after_edge(3);
+    PGCMP = 1'b1;
+    after_edge(40);
+    PGCMP = 1'b0;
+    after_edge(52);
+    PGCMP = 1'b1;
+    after_edge(70);
+    expect_edge("light recovery pg fall", first_edge(PG, 0, 14), 50);
+    expect_edge("light recovery boost rise", first_edge(BOOST, 1, 10), 50);
+    expect_edge("light recovery boost fall", first_edge(BOOST, 0, 50), 56);
+    expect_edge("light recovery pg rise", first_edge(PG, 1, 50), 60);
+    expect_true("light recovery keeps the light word", changes(SEG0, 36, 70) == 0 && changes(SEG1, 36, 70) == 0
+                && changes(RANGE_HI, 36, 70) == 0 && !trace[55][SEG1] && trace[55][SEG0] && !trace[55][RANGE_HI]);
+    expect_edge("light recovery without preload", first_edge(PRELOAD, 1, 36), -1);
+
+    // A recovery that times out: one Boost of 24 ticks, then On with pg low and no second Boost
+    wake(1'b1);
+    after_edge(3);
+    PGCMP = 1'b1;
+    after_edge(30);
+    PGCMP = 1'b0;
+    after_edge(100);
+    expect_edge("time-out recovery boost rise", first_edge(BOOST, 1, 10), 40);
+    expect_edge("time-out recovery boost fall", first_edge(BOOST, 0, 40), 64);
+    expect_edge("time-out recovery runs once", first_edge(BOOST, 1, 64), -1);
+    expect_edge("time-out recovery pg stays low", first_edge(PG, 1, 40), -1);
+    PGCMP = 1'b1;
+    after_edge(110);
+    expect_edge("time-out recovery pg rise", first_edge(PG, 1, 40), 103);
+
+    // Power good lost during a hand-over to light: the recovery starts when the hand-over ends
+    wake(1'b1);
+    after_edge(3);
+    PGCMP = 1'b1;
+    after_edge(30);
+    RANGE = 1'b0;
+    PGCMP = 1'b0;
+    after_edge(60);
+    expect_edge("hand-over loss pg fall", first_edge(PG, 0, 14), 40);
+    expect_edge("hand-over loss range_hi fall", first_edge(RANGE_HI, 0, 4), 46);
+    expect_edge("hand-over loss boost rise", first_edge(BOOST, 1, 10), 47);
+    expect_true("hand-over loss light word in Boost", trace[50][SEG0] && !trace[50][SEG1] && !trace[50][RANGE_HI]);
+
+    // Ramp waits for SUP_OK, while Bias runs from EN
+    wake(1'b1, 1'b0);
+    after_edge(3);
+    PGCMP = 1'b1;
+    after_edge(8);
+    SUP_OK = 1'b1;
+    after_edge(30);
+    expect_edge("late SUP_OK boost rise", first_edge(BOOST, 1), 3);
+    expect_edge("late SUP_OK range_hi rise", first_edge(RANGE_HI, 1), 3);
+    expect_edge("late SUP_OK gate_en rise", first_edge(GATE_EN, 1), 11);
+    expect_edge("late SUP_OK seg4 rise", first_edge(SEG4, 1), 15);
+    expect_edge("late SUP_OK pg rise", first_edge(PG, 1), 20);
+
+    // A SUP_OK pulse too short to pass its synchronizer neither starts Ramp nor resets Bias
+    wake(1'b1, 1'b0);
+    after_edge(3);
+    SUP_OK = 1'b1;
+    #62.5 SUP_OK = 1'b0;
+    after_edge(12);
+    expect_edge("short SUP_OK gate_en", first_edge(GATE_EN, 1), -1);
+    expect_true("short SUP_OK keeps Bias", changes(BOOST, 3, 12) == 0 && trace[12][BOOST] && trace[12][RANGE_HI]);
+    SUP_OK = 1'b1;
+    after_edge(20);
+    expect_edge("short SUP_OK then good gate_en rise", first_edge(GATE_EN, 1), 15);
+
+    // SUP_OK falls in every state: every control but bias_en drops at once, and a fresh wake-up
+    // follows its return
+    supply_fault("BIAS", 1'b1, 0);
+    supply_fault("RAMP", 1'b1, 0);
+    supply_fault("SEGMENTS", 1'b1, 2);
+    supply_fault("BOOST", 1'b1, 1);
+    supply_fault("SETTLE", 1'b1, 2);
+    supply_fault("ON", 1'b1, 4);
+    supply_fault("ON", 1'b0, 4);
+    supply_fault("TO_LIGHT", 1'b1, 5);
+    supply_fault("TO_HEAVY", 1'b0, 5);
+
+    // SUP_OK falls with the clock stopped
+    wake(1'b1);
+    after_edge(3);
+    PGCMP = 1'b1;
+    after_edge(20);
+    force CLK = 1'b0;
+    #300 SUP_OK = 1'b0;
+    #1 expect_true("supply fault without a clock", outputs === 11'b1_0_0_0_00000_0_0);
+    release CLK;
+    repeat (3) @(posedge CLK);
+    #5;
+
+    // Every unused state code returns to Off on the next edge, and a fresh wake-up follows
+    for (int code = TO_HEAVY_CODE + 1; code < 16; code++) begin
+      wake(1'b1);
+      after_edge(3);
+      PGCMP = 1'b1;
+      after_edge(24);
+      force dut.state = insera_seq_states::state_t'(code);
+      #1 release dut.state;
+      after_edge(25);
+      expect_true($sformatf("code %0d returns to Off", code),
+                  dut.state.name() == "OFF" && trace[25] === 11'b1_0_0_0_00000_0_0);
+      after_edge(40);
+      expect_edge($sformatf("code %0d fresh gate_en", code), first_edge(GATE_EN, 1, 25), 28);
+      expect_edge($sformatf("code %0d fresh seg4", code), first_edge(SEG4, 1, 25), 32);
+      expect_edge($sformatf("code %0d fresh pg", code), first_edge(PG, 1, 25), 37);
+    end
+
+    // A segment word upset in On is rewritten from range_hi on the next edge
+    wake(1'b1);
+    after_edge(3);
+    PGCMP = 1'b1;
+    after_edge(24);
+    force dut.seg_en = 5'b01010;
+    #1 release dut.seg_en;
+    expect_true("heavy word upset", seg_en === 5'b01010);
+    after_edge(26);
+    expect_true("heavy word healed", trace[25][SEG4:SEG0] === 5'b11111 && changes(PG, 20, 26) == 0
+                && dut.state.name() == "ON");
+
+    wake(1'b0);
+    after_edge(3);
+    PGCMP = 1'b1;
+    after_edge(40);
+    force dut.seg_en = 5'b11110;
+    #1 release dut.seg_en;
+    expect_true("light word upset", seg_en === 5'b11110);
+    after_edge(42);
+    expect_true("light word healed", trace[41][SEG4:SEG0] === 5'b00001 && changes(PG, 36, 42) == 0
+                && dut.state.name() == "ON");
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);

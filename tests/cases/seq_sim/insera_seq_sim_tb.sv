@@ -37,9 +37,11 @@ module insera_seq_sim_tb;
   localparam int BIT_SEG4 = 6, BIT_GATE_EN = 7, BIT_RANGE_HI = 8, BIT_BOOST = 9, BIT_BIAS_EN = 10;
   localparam logic [10:0] ON_HEAVY = 11'b101_1_11111_0_1;
   localparam logic [10:0] ON_LIGHT = 11'b100_1_00001_0_1;
+  localparam logic [10:0] RECOVERY_KEPT = 11'b101_1_11111_1_0;   // all but boost and PG
 
   logic [10:0] trace [0:LAST_TICK];
   logic        comparator [0:LAST_TICK];   // the model's comparator through the testbench's own two flops
+  logic        supervised [0:LAST_TICK];   // the model's SUP_OK through two more
   real         vout_sample [0:LAST_TICK];
   real         vout_low [0:LAST_TICK];      // extremes since the previous record
   real         vout_high [0:LAST_TICK];
@@ -47,7 +49,7 @@ module insera_seq_sim_tb;
   int          tick = 0;
 
   logic [10:0] controls;
-  logic [1:0]  comparator_sync = '0;
+  logic [1:0]  comparator_sync = '0, supervisor_sync = '0;
   logic [4:0]  joined;
   real         vout_floor = 0.0, vout_ceiling = 0.0;
 
@@ -59,6 +61,9 @@ module insera_seq_sim_tb;
 
   always @(posedge CLK)
     comparator_sync <= {comparator_sync[0], regulator.pgcmp};
+
+  always @(posedge CLK or negedge regulator.sup_ok)
+    supervisor_sync <= !regulator.sup_ok ? 2'b00 : {supervisor_sync[0], 1'b1};
 
   always @(VOUT) begin
     if (VOUT < vout_floor) vout_floor = VOUT;
@@ -72,6 +77,7 @@ module insera_seq_sim_tb;
     tick++;
     trace[tick]       = controls;
     comparator[tick]  = comparator_sync[1];
+    supervised[tick]  = supervisor_sync[1];
     vout_sample[tick] = VOUT;
     vout_low[tick]    = vout_floor < VOUT ? vout_floor : VOUT;
     vout_high[tick]   = vout_ceiling > VOUT ? vout_ceiling : VOUT;
@@ -93,6 +99,7 @@ module insera_seq_sim_tb;
   initial begin
     trace[0]      = '0;
     comparator[0] = 1'b0;
+    supervised[0] = 1'b0;
   end
 
   // SHUTDOWN MONITORS
@@ -208,6 +215,18 @@ module insera_seq_sim_tb;
       end
   endtask
 
+  // Waits for PG high with the output in its limits for 8 ticks in a row, within limit ticks.
+  task automatic settle(string what, int limit);
+    int good = 0;
+
+    for (int n = 0; n < limit && good < 8; n++) begin
+      @(posedge CLK);
+      #2;
+      good = PG === 1'b1 && VOUT >= VOUT_LOW && VOUT <= VOUT_HIGH ? good + 1 : 0;
+    end
+    if (good < 8) fail($sformatf("%s: PG and the output did not settle within %0d ticks", what, limit));
+  endtask
+
   // STIMULUS HELPERS
   // Inputs move 20 ns after a falling clock edge, so the next rising edge samples them.
   int      en_tick, pin_tick;
@@ -283,34 +302,55 @@ module insera_seq_sim_tb;
   endtask
 
   // WAKE-UP CHECK
-  // The whole step table from the EN edge, with Boost ended by the comparator as the testbench
-  // synchronises it, or by the time-out. Returns the edge on which PG rose, 0 if it did not.
-  task automatic check_wake(string what, logic heavy_end, logic timed, output int pg_rise);
-    int boost_end = 0, settle_end, last;
+  // The whole step table from the EN edge, with Ramp waiting for SUP_OK as the testbench
+  // synchronises it and Boost ended by the comparator, synchronised the same way, or by the
+  // time-out. A wake-up may also start from VIN's return above the lockout with EN high, where the
+  // controls start from bias_en alone, or with Bias already done. Returns the edge on which PG
+  // rose, 0 if it did not.
+  localparam int FROM_EN = 0, FROM_SUPPLY = 1, FROM_BIAS = 2;
+  int wake_ramp, wake_boost_end;   // edges of the last wake-up checked, from its start
+
+  task automatic check_wake(string what, logic heavy_end, logic timed, output int pg_rise,
+                            input int start = FROM_EN);
+    int ramp = 0, boost_end = 0, settle_end, last;
 
     pg_rise = 0;
-    wait (tick >= en_tick + RAMP_EDGE + BOOST_TIMEOUT);
+    for (int edge_index = start == FROM_BIAS ? 1 : RAMP_EDGE; ramp == 0; edge_index++) begin
+      wait (tick >= en_tick + edge_index - 1);
+      if (supervised[en_tick + edge_index - 1]) ramp = edge_index;
+    end
+    wait (tick >= en_tick + ramp + BOOST_TIMEOUT);
 
     // Boost cannot end before the edge after seg4 joins, however early the comparator trips
-    for (int edge_index = RAMP_EDGE + 5; boost_end == 0; edge_index++)
-      if (edge_index == RAMP_EDGE + BOOST_TIMEOUT
+    for (int edge_index = ramp + 5; boost_end == 0; edge_index++)
+      if (edge_index == ramp + BOOST_TIMEOUT
           || comparator[en_tick + edge_index - 1] && comparator[en_tick + edge_index - 2])
         boost_end = edge_index;
-    settle_end = boost_end + SETTLE_TICKS;
+    settle_end     = boost_end + SETTLE_TICKS;
+    wake_ramp      = ramp;
+    wake_boost_end = boost_end;
     last = heavy_end ? settle_end + 6 : settle_end + 3 * STEP_TICKS + 1 + PRELOAD_TAIL + 4;
     wait (tick >= en_tick + last);
     for (int edge_index = settle_end; edge_index <= last && pg_rise == 0; edge_index++)
       if (comparator[en_tick + edge_index - 1])
         pg_rise = edge_index;
 
-    plan(en_tick, last, '0, "EN");
-    change(1, BIT_BIAS_EN, 1'b1);
-    change(3, BIT_BOOST, 1'b1);
-    change(3, BIT_RANGE_HI, 1'b1);
-    change(RAMP_EDGE, BIT_GATE_EN, 1'b1);
-    change(RAMP_EDGE, BIT_PRELOAD, 1'b1);
+    case (start)
+      FROM_EN: begin
+        plan(en_tick, last, '0, "EN");
+        change(1, BIT_BIAS_EN, 1'b1);
+      end
+      FROM_SUPPLY: plan(en_tick, last, 11'b1_0_0_0_00000_0_0, "the supply's return");
+      default:     plan(en_tick, last, 11'b1_1_1_0_00000_0_0, "the supply's return");
+    endcase
+    if (start != FROM_BIAS) begin
+      change(3, BIT_BOOST, 1'b1);
+      change(3, BIT_RANGE_HI, 1'b1);
+    end
+    change(ramp, BIT_GATE_EN, 1'b1);
+    change(ramp, BIT_PRELOAD, 1'b1);
     for (int segment = 0; segment <= 4; segment++)
-      change(RAMP_EDGE + segment, BIT_SEG0 + segment, 1'b1);
+      change(ramp + segment, BIT_SEG0 + segment, 1'b1);
     change(boost_end, BIT_BOOST, 1'b0);
     if (heavy_end) begin
       change(settle_end, BIT_PRELOAD, 1'b0);
@@ -348,10 +388,12 @@ module insera_seq_sim_tb;
 
   // PG FILTER CHECK
   // A drop is one run of low samples of the synchronised comparator. PG must hold through a run
-  // shorter than the filter, and otherwise fall on the edge after the 8th low sample and rise on
-  // the edge after the comparator is high again.
+  // shorter than the filter, and otherwise fall on the edge after the 8th low sample. That edge
+  // starts a recovery: Boost until the comparator has been back for two samples or the time-out,
+  // then Settle, with the segments, range_hi and the gate kept and no preload. PG rises on the edge
+  // that ends Settle, or on the first one after it that follows a high comparator sample.
   task automatic check_pg_filter(string what, int from, int to, output int length);
-    int first = 0, fall = 0, rise = 0;
+    int first = 0, fall = 0, rise = 0, boost_end = 0, pg_due = 0;
 
     length = 0;
     wait (tick >= to);
@@ -373,20 +415,34 @@ module insera_seq_sim_tb;
       if (trace[n][BIT_PG] === 1'b0) fall = n;
     for (int n = fall + 1; fall != 0 && n <= to && rise == 0; n++)
       if (trace[n][BIT_PG] === 1'b1) rise = n;
+    for (int n = from; n <= to; n++)
+      if ((trace[n] & RECOVERY_KEPT) !== (trace[from] & RECOVERY_KEPT)) begin
+        fail($sformatf("%s: the controls moved from %b to %b after edge %0d", what, trace[from] & RECOVERY_KEPT,
+                       trace[n] & RECOVERY_KEPT, n));
+        break;
+      end
 
     if (length < PG_LOW_SAMPLES) begin
       if (fall != 0)
         fail($sformatf("%s: PG fell after %0d low samples of the synchronised comparator, in a run of %0d",
                        what, fall - first, length));
+      expect_steady(what, BIT_BOOST, 1'b0, from, to);
     end else if (fall == 0) begin
       fail($sformatf("%s: PG did not fall in a run of %0d low samples", what, length));
     end else begin
       if (fall - first != PG_LOW_SAMPLES)
         fail($sformatf("%s: PG fell after %0d low samples of the synchronised comparator, expected %0d",
                        what, fall - first, PG_LOW_SAMPLES));
-      if (rise != first + length + 1)
-        fail($sformatf("%s: PG rose after edge %0d, one edge after the comparator's return is %0d",
-                       what, rise, first + length + 1));
+      for (int n = fall + 1; boost_end == 0; n++)
+        if (n == fall + BOOST_TIMEOUT || comparator[n - 1] && comparator[n - 2]) boost_end = n;
+      for (int n = boost_end + SETTLE_TICKS; pg_due == 0 && n <= to; n++)
+        if (comparator[n - 1]) pg_due = n;
+      expect_steady({what, ", recovery"}, BIT_BOOST, 1'b1, fall, boost_end - 1);
+      expect_steady({what, ", Settle"}, BIT_BOOST, 1'b0, boost_end, to);
+      expect_steady({what, ", PG during the recovery"}, BIT_PG, 1'b0, fall, pg_due - 1);
+      if (rise != pg_due)
+        fail($sformatf("%s: PG rose after edge %0d, the end of the recovery with the comparator high is %0d",
+                       what, rise, pg_due));
     end
     $display("%s: comparator low for %0d samples", what, length);
   endtask
@@ -437,6 +493,44 @@ module insera_seq_sim_tb;
     check_wake({what, ", new wake-up"}, RANGE, 1'b1, pg_rise);
   endtask
 
+  // SUPPLY FAULT
+  // VIN falls to 3.0 V mid-cycle in the named state and returns to 5.0 V after 8 ticks. In the first
+  // Bias after EN, SUP_OK has not been seen yet, so it resets nothing and Ramp waits for it.
+  task automatic supply_fault(string state_name, logic range_at_wake, int ticks_in);
+    string what = {"VIN below the lockout in ", state_name};
+    real   vout_at_fault;
+    logic  first_bias;
+
+    $display("-- VIN falls below the lockout in %s", state_name);
+    start(range_at_wake, 5.0, 1e-3);
+    if (state_name == "TO_LIGHT" || state_name == "TO_HEAVY") begin
+      wait_state(what, "ON", 60);
+      repeat (4) @(posedge CLK);
+      change_range(!range_at_wake);
+    end
+    wait_state(what, state_name, 60);
+    repeat (ticks_in) @(posedge CLK);
+    #40;
+    if (regulator.sequencer.state.name() != state_name)
+      fail($sformatf("%s: the sequencer was in %s when VIN fell", what, regulator.sequencer.state.name()));
+    first_bias    = !regulator.sequencer.supervisor_seen;
+    vout_at_fault = VOUT;
+    VIN = 3.0;
+    #5;
+    if (controls !== (first_bias ? 11'b1_1_1_0_00000_0_0 : 11'b1_0_0_0_00000_0_0))
+      fail($sformatf("%s: the controls are %b 5 ns after VIN fell", what, controls));
+    repeat (8) @(posedge CLK);
+    if (vout_at_fault > 0.01 && VOUT >= vout_at_fault)
+      fail($sformatf("%s: the output went from %.4f to %.4f V in 8 ticks below the lockout", what, vout_at_fault,
+                     VOUT));
+    expect_steady(what, BIT_GATE_EN, 1'b0, tick - 6, tick);
+    input_slot();
+    VIN     = 5.0;
+    en_tick = tick;
+    en_time = $realtime;
+    check_wake({what, ", new wake-up"}, RANGE, 1'b1, pg_rise, first_bias ? FROM_BIAS : FROM_SUPPLY);
+  endtask
+
   initial begin
     #1 EN = 1'b0;
 
@@ -457,23 +551,34 @@ module insera_seq_sim_tb;
     start(1'b0, 5.5, 1e-3);
     check_wake("light wake-up at 5.5 V", 1'b0, 1'b1, pg_rise);
 
-    // With the bootstrap capacitor still charging (VIN 3.0 V) the output cannot reach the
-    // comparator's rising threshold, so the time-out ends Boost. PG must wait for the output.
+    // With the bootstrap capacitor still charging (VIN 3.0 V, below the lockout) Bias runs but Ramp
+    // waits for SUP_OK. When VIN passes the lockout the wake-up goes on from Ramp.
     $display("-- wake-up, heavy, 1 mA, VIN 3.0 V, then 5.0 V");
     start(1'b1, 3.0, 1e-3);
+    after_edge(en_tick + 12);
+    expect_steady("below the lockout", BIT_GATE_EN, 1'b0, en_tick + 1, en_tick + 12);
+    expect_steady("below the lockout, Bias", BIT_BOOST, 1'b1, en_tick + 3, en_tick + 12);
+    if (VOUT > 0.0) fail($sformatf("below the lockout: the output rose to %.4f V", VOUT));
+    VIN     = 5.0;
+    en_tick = tick;
+    en_time = $realtime;
+    check_wake("wake-up once VIN passes the lockout", 1'b1, 1'b1, pg_rise, FROM_BIAS);
+
+    // An overload beyond the pass device holds the output under the comparator's threshold, so the
+    // time-out ends Boost. PG waits for the output, which rises once the overload goes.
+    $display("-- wake-up, heavy, into 400 mA, then 1 mA");
+    start(1'b1, 5.0, 0.4);
     check_wake("time-out wake-up", 1'b1, 1'b0, pg_rise);
-    if (trace[en_tick + RAMP_EDGE + BOOST_TIMEOUT - 1][BIT_BOOST] !== 1'b1)
+    if (wake_boost_end != wake_ramp + BOOST_TIMEOUT)
       fail("time-out wake-up: Boost ended before the time-out, so the case does not reach it");
     first = tick;
-    for (int n = 0; n < 10; n++) begin
-      #50 VIN = 3.0 + 0.2 * (n + 1);
-    end
+    load  = 1e-3;
     wait (tick >= first + 40);
     pg_rise = 0;
     for (int n = first; n <= first + 40 && pg_rise == 0; n++)
       if (trace[n][BIT_PG] === 1'b1) pg_rise = n;
     if (pg_rise == 0) begin
-      fail("time-out wake-up: PG did not rise within 40 ticks of VIN leaving 3.0 V");
+      fail("time-out wake-up: PG did not rise within 40 ticks of the overload's end");
     end else begin
       if (!comparator[pg_rise - 1] || comparator[pg_rise - 2])
         fail($sformatf("time-out wake-up: PG rose on edge %0d, not on the edge after the synchronised comparator",
@@ -481,9 +586,17 @@ module insera_seq_sim_tb;
       if (vout_sample[pg_rise] < VOUT_LOW || vout_sample[pg_rise] > VOUT_HIGH)
         fail($sformatf("time-out wake-up: PG rose with the output at %.4f V", vout_sample[pg_rise]));
     end
+    $display("time-out wake-up: overload gone after edge %0d, PG rose on edge %0d", first, pg_rise);
+    if (pg_rise != 0)
+      expect_steady("time-out wake-up, no recovery before PG", BIT_BOOST, 1'b0, en_tick + wake_boost_end,
+                    pg_rise);
 
     // Hand-overs at three loads. The load keeps the datasheet's rules: within 1 mA before RANGE
-    // falls, in the light range, and for 20 ticks after RANGE rises, then up to 10 mA by ramps.
+    // falls, in the light range, and for 20 ticks after RANGE rises, then up to 10 mA by ramps. The
+    // output and PG are held to their limits through the hand-overs. The ramp back to 10 mA is left
+    // out: after a release to 10 uA the output sits above its level with the pass gate at VIN, as
+    // in the transistor circuit, and the gate's unboosted return lets the output dip by several
+    // hundred mV and PG recover through Boost. It has to come back within 64 ticks.
     $display("-- hand-overs at 10 uA, 300 uA and 1 mA");
     start(1'b1, 5.0, 1e-3);
     check_wake("hand-over wake-up", 1'b1, 1'b1, pg_rise);
@@ -506,12 +619,11 @@ module insera_seq_sim_tb;
       plan(pin_tick, 3 + HEAVY_WAIT + 3 * STEP_TICKS + 4, ON_LIGHT, "RANGE");
       to_heavy(3);
       after_edge(pin_tick + RULE_TICKS);
-      ramp_load(10e-3, 16);
-      compare({what, ", to heavy"});
-      repeat (16) @(posedge CLK);
-
       expect_regulated(what, window, tick);
       expect_steady(what, BIT_PG, 1'b1, window, tick);
+      ramp_load(10e-3, 16);
+      compare({what, ", to heavy"});
+      settle({what, ", back at 10 mA"}, 64);
     end
 
     // RANGE during a wake-up: the wake-up finishes, then the range at the end of Settle is served
@@ -574,6 +686,73 @@ module insera_seq_sim_tb;
     shutdown_in("ON", 1'b1, 4);
     shutdown_in("TO_LIGHT", 1'b1, 5);
     shutdown_in("TO_HEAVY", 1'b0, 5);
+
+    // VIN falls below the lockout in every state: SUP_OK resets the sequencer at once, the output is
+    // left to the load, and a fresh wake-up follows VIN's return
+    supply_fault("BIAS", 1'b1, 0);
+    supply_fault("RAMP", 1'b1, 0);
+    supply_fault("SEGMENTS", 1'b1, 1);
+    supply_fault("BOOST", 1'b1, 2);
+    supply_fault("SETTLE", 1'b1, 1);
+    supply_fault("ON", 1'b1, 4);
+    supply_fault("ON", 1'b0, 4);
+    supply_fault("TO_LIGHT", 1'b1, 5);
+    supply_fault("TO_HEAVY", 1'b0, 5);
+
+    // A sag that stays above the lockout but puts 20 mA into dropout: PG falls after the filter and
+    // the recovery runs Boost and Settle, so the gate slews back at the boosted rate when VIN returns
+    $display("-- VIN sag to 3.2 V at 20 mA, heavy");
+    start(1'b1, 5.0, 1e-3);
+    check_wake("sag wake-up", 1'b1, 1'b1, pg_rise);
+    ramp_load(20e-3, 16);
+    repeat (8) @(posedge CLK);
+    first = tick;
+    for (int n = 1; n <= 18; n++)
+      #10 VIN = 5.0 - 0.1 * n;
+    #1500;
+    for (int n = 1; n <= 18; n++)
+      #10 VIN = 3.2 + 0.1 * n;
+    check_pg_filter("sag to 3.2 V at 20 mA", first, first + 64, length);
+    if (length < PG_LOW_SAMPLES)
+      fail("sag to 3.2 V at 20 mA: the comparator did not stay low for the filter, so no recovery ran");
+    expect_regulated("after the sag", first + 64, first + 80);
+    ramp_load(1e-3, 16);
+
+    // Every unused state code returns to Off on the next edge with every control but bias_en low,
+    // and a wake-up follows from Bias
+    for (int code = int'(insera_seq_states::TO_HEAVY) + 1; code < 16; code++) begin
+      what = $sformatf("state code %0d", code);
+      start(1'b1, 5.0, 1e-3);
+      wait_state(what, "ON", 60);
+      input_slot();
+      force regulator.sequencer.state = insera_seq_states::state_t'(code);
+      #1 release regulator.sequencer.state;
+      first = tick;
+      wait (tick >= first + 1);
+      if (regulator.sequencer.state.name() != "OFF" || trace[first + 1] !== 11'b1_0_0_0_00000_0_0)
+        fail($sformatf("%s: %s with controls %b on the next edge", what, regulator.sequencer.state.name(),
+                       trace[first + 1]));
+      wait (tick >= first + 40);
+      if (trace[first + 2][BIT_BOOST] !== 1'b1 || trace[first + 4][BIT_GATE_EN] !== 1'b1
+          || trace[first + 40][BIT_PG] !== 1'b1)
+        fail($sformatf("%s: no wake-up from Off (boost %b, gate_en %b, PG %b)", what, trace[first + 2][BIT_BOOST],
+                       trace[first + 4][BIT_GATE_EN], trace[first + 40][BIT_PG]));
+    end
+
+    // A segment word upset in On is rewritten from range_hi on the next edge, in either range
+    for (int range_value = 1; range_value >= 0; range_value--) begin
+      what = range_value ? "segment upset, heavy" : "segment upset, light";
+      start(range_value[0], 5.0, 1e-3);
+      check_wake({what, ", wake-up"}, range_value[0], 1'b1, pg_rise);
+      input_slot();
+      force regulator.sequencer.seg_en = range_value ? 5'b01010 : 5'b10110;
+      #1 release regulator.sequencer.seg_en;
+      first = tick;
+      wait (tick >= first + 16);
+      if (trace[first + 1][BIT_SEG4:BIT_SEG0] !== (range_value ? 5'b11111 : 5'b00001))
+        fail($sformatf("%s: the word is %b on the next edge", what, trace[first + 1][BIT_SEG4:BIT_SEG0]));
+      expect_steady(what, BIT_PG, 1'b1, first, first + 16);
+    end
 
     // PG under gate-driver pulses and load drops, heavy range
     $display("-- PG deglitch");

@@ -1,16 +1,16 @@
-Insera model gate: release of the pass gate, controls as the sequencer sets them from EN, 1 mA and 2 nF
+Insera model release: delay and slew of the amplifier output after the gate release
+
+* The wake-up from EN at 1 mA and 2 nF with the controls as the sequencer sets them, each at VIN
+* through 1 kOhm with 2 ns edges. The amplifier output is held at VIN until GATE_EN and then falls
+* at its saturated boosted current, after a delay in which its folding node settles. Both are taken
+* before the pass device conducts, so Cc carries no current yet.
 .include $ROOT/spice/insera_reg.spice
 .include $ROOT/benches/lib/fixture.spice
 
-* sr_boost, the output slew of the slew run, is set by the model bench. The gate delay is taken to the
-* start of a ramp at that rate through the output's 2 V point, so it holds the pass current's overshoot
-* after the release as well.
-
 vin vin 0 {vdd}
 xref vref 0 reference
-xdut vin 0 vout vref pgate pgate pgt icmp en boost boost gate s0 s1 s2 s3 s4 gate insera_reg
+xdut vin 0 vout vref pgate pgate pgt icmp en boost boost gate s0 s1 s2 s3 s4 gate pgh insera_reg
 xcmp icmp icmp vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vslew slew 0 {sr_boost}
 
 * LOAD
 * The wake-up bench's sink, which fades out below 0.2 V.
@@ -18,11 +18,6 @@ cl vout 0 2n
 vload set 0 1
 xload vout 0 set load_sink
 
-* CONTROLS
-* As the wake-up bench's EN, 4 ns after a clock edge, leaves them: the bias starts with EN at 1.006 us,
-* boost and range_hi join on the third edge after it, and the gate is released with seg0 and the
-* preload on the fifth. The other segments join one a tick. Each at VIN through 1 kOhm with 2 ns
-* edges.
 .param tick=125n t_en=1.005u t_edge={t_en + tick - 4n} t_gate={t_edge + 4 * tick}
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
 vboost boost_src 0 pwl(0 0 {t_edge + 2 * tick} 0 {t_edge + 2 * tick + 2n} {vdd})
@@ -42,14 +37,18 @@ rs4 s4_src s4 1k
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(slew) v(gate)
-tran 5n 6u
-meas tran sr find v(slew) at=1u
+save v(vin) v(gate) v(xdut.eaout)
+tran 1n 3u
 meas tran vin_level find v(vin) at=1u
 let gate_half = vin_level / 2
+let level_hi = vin_level - 0.5
+let level_lo = vin_level - 1.5
 meas tran t_release when v(gate)=gate_half rise=1
-meas tran t_mid when v(vout)=2.0 rise=1 from=$&t_release
-let t_gate = t_mid - 2.0 / sr - t_release
-echo "t_gate = $&t_gate"
+meas tran t_hi when v(xdut.eaout)=level_hi fall=1
+meas tran t_lo when v(xdut.eaout)=level_lo fall=1
+let sr_release = 1.0 / (t_lo - t_hi)
+let t_hold = t_hi - 0.5 / sr_release - t_release
+echo "sr_release = $&sr_release"
+echo "t_hold = $&t_hold"
 .endc
 .end

@@ -1,0 +1,55 @@
+Insera model buf: amplifier output capacitance in each range, follower level shift and Cc
+
+.param i_fol=16u
+vin vin 0 {vdd}
+ron vin on 1k
+
+* C1, HEAVY AND LIGHT
+* The amplifier output moved by 1 uA over 1 V, the follower biased at the heavy range's current (i_fol,
+* from the currents run) and loaded by every pass segment with the output at 3.3 V. The light range is
+* charged upwards: a fall of more than a diode drop would forward-bias the open switch of the heavy
+* range's capacitor and take it back in.
+.subckt buf_loaded VIN VSS OUT DRV RANGE_HI i_fol=16u
+xbuf VIN VSS OUT DRV IFOL VIN RANGE_HI insera_buf
+ifol IFOL VSS {i_fol}
+vo vout VSS 3.3
+xpass VIN VSS DRV vout isns VIN VIN VIN VIN VIN VIN VSS insera_pass
+xmsd isns isns VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=160 L=2 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+.ends buf_loaded
+
+xheavy vin 0 out_h drv_h on buf_loaded i_fol={i_fol}
+iout_h out_h 0 pwl(0 0 10n 1u)
+xlight vin 0 out_l drv_l 0 buf_loaded i_fol={i_fol}
+iout_l 0 out_l pwl(0 0 10n 1u)
+.ic v(out_h)={vdd - 0.5} v(out_l)={vdd - 2.5}
+
+* CC
+* One plate at VSS, the other charged by 1 uA.
+xcc 0 cx insera_cc
+icc 0 cx pwl(0 0 10n 1u)
+.ic v(cx)=0
+
+.control
+set num_threads=1
+save v(vin) v(out_h) v(drv_h) v(out_l) v(drv_l) v(cx)
+tran 2n 12u
+meas tran vin_level find v(vin) at=1n
+let level_hi = vin_level - 1.0
+let level_lo = vin_level - 2.0
+meas tran t_hi_h when v(out_h)=level_hi fall=1
+meas tran t_lo_h when v(out_h)=level_lo fall=1
+meas tran t_hi_l when v(out_l)=level_hi rise=1
+meas tran t_lo_l when v(out_l)=level_lo rise=1
+meas tran shift_h find v(drv_h) at=t_hi_h
+meas tran t_cc_lo when v(cx)=0.5 rise=1
+meas tran t_cc_hi when v(cx)=1.5 rise=1
+let c1_heavy = 1u * (t_lo_h - t_hi_h) / 1.0
+let c1_light = 1u * (t_hi_l - t_lo_l) / 1.0
+let v_shift = shift_h - level_hi
+let cc = 1u * (t_cc_hi - t_cc_lo) / 1.0
+echo "c1_heavy = $&c1_heavy"
+echo "c1_light = $&c1_light"
+echo "v_shift = $&v_shift"
+echo "cc = $&cc"
+.endc
+.end

@@ -10,18 +10,27 @@ A PMOS-input folded-cascode error amplifier drives a segmented PMOS pass device 
 source follower. The loop is compensated by indirect feedback: Cc runs from VOUT to the source of
 the output-side NMOS cascode, so the right-half-plane zero of Miller compensation never appears.
 The amplifier and follower currents follow the load through sense fingers on the pass segments,
-and the capacitor at the amplifier output is switched with the range, so the loop keeps its margin
-over a thousandfold load span. A sequencer in the 1.8 V domain, clocked at 8 MHz, wakes the
-regulator and hands it between the ranges.
+and the capacitor at the amplifier output is switched with the range and returned to VIN, so the
+loop keeps its margin over a thousandfold load span and the pass gate rides a fast recharge of the
+bootstrap capacitor. The amplifier's reference passes a soft start, so a wake-up into a charged
+output does not overshoot. A sequencer in the 1.8 V domain, clocked at 8 MHz, wakes the regulator
+and hands it between the ranges.
+
+A supervisor keeps the regulator either regulating or off through every supply event of a
+bootstrap supply: a VIN lockout (3.50 V rising, 3.15 V falling), a VREF check and a VDD18 check
+reset the sequencer through SUP_OK, and the VDD18 check forces every up-shifter low while VDD18 is
+short. Power good has a window of 93 % to 105 % of the output, with an NMOS clamp of about 30 mA
+above it, and a loss of power good while running runs the boost again.
 
 ```
         1.8 V control domain                  |                  VIN domain (3.8 to 5.5 V)
  EN ----+                                     |
  RANGE -+--> insera_seq (SystemVerilog) --> insera_lsup x10 --> bias_en boost range_hi gate_en
- CLK ---+          ^                          |                 seg_en[4:0] preload
- PG <--------------+<-------- insera_lsdn <---+---- insera_pgcomp <-- PGT
+ CLK ---+        ^    ^                       |      ^ HOLD     seg_en[4:0] preload
+ PG <------------+    +------- insera_lsdn x2 <------+---- insera_sup <-- VIN VREF VDD18
+                 +------------ (PG, SUP_OK)   |  insera_pgcomp <-- PGT PGH, clamp on VOUT
                                               |  insera_bias --> insera_ea --> insera_buf --> PGATE
-                                      VREF ---+--> ea(-)            ^ CX <-- insera_cc <-- VOUT
+                       VREF --> insera_ss ----+--> ea(-)            ^ CX <-- insera_cc <-- VOUT
                                               |     FB <------------ insera_div <-------- VOUT
                                               |  PGATE --> insera_pass --> VOUT (2 nF, load)
 ```

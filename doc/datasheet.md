@@ -81,7 +81,45 @@ excursion of its block run, so the steps look larger than the transistor figures
   therefore follows the settled output by the comparator's delay, its synchroniser and Settle: in
   the wake-up curve at tt it rises about 3.1 us after EN, 1.3 us after the output has settled.
 - EN low resets the sequencer at once, ties the pass gate to VIN, opens the divider and pulls VOUT
-  to VSS through about 100 kOhm.
+  to VSS through about 2 kOhm.
+
+### Supervision
+
+The supervisor (insera_sup) runs in the VIN domain from its own small bias, which starts with
+EN. Its output SUP_OK is high only while three checks pass, and it reaches the sequencer through a
+down-shifter.
+
+| Check | Rises | Falls |
+|---|---|---|
+| VIN lockout, a res_high_po divider of VIN against VREF | 3.50 V | 3.15 V |
+| VREF, against the bias current in a matched res_high_po | about 0.9 V | about 0.9 V |
+| VDD18, a divider of VDD18 against VREF, with at least 4 ticks of delay on the rising side | 1.53 V | 1.37 V |
+
+SUP_OK is held low until the supervisor's bias is ready and is valid about 0.15 us after EN, inside
+the five ticks before Ramp. While it is low the sequencer is held in reset, except bias_en, which
+stays EN so that the supervisor keeps its enable. Ramp waits for it, so a wake-up with EN already
+high starts only once VIN has passed the lockout, and a sag below the lockout ends in a reset and a
+fresh wake-up from whatever charge the output holds.
+
+The VDD18 check also drives HOLD, which forces every up-shifter low in either latch state while
+VDD18 is short. HOLD is kept by a bias-free detector once VDD18 has gone, so the regulator shuts
+down to leakage and its output is pulled to VSS. **EN must stay low while VDD18 rises.**
+
+The amplifier's reference passes a soft start (insera_ss, about 0.2 us), held at VSS while the pass
+gate is tied to VIN. A wake-up into a charged output then meets the output with the loop closed,
+and does not overshoot.
+
+### Power-good window and output clamp
+
+The comparator (insera_pgcomp) has a second threshold on the divider's PGH tap, two units below FB,
+at 105.3 % of the output. PG is high only while the output is inside 93 % to 105 % of its set
+value: the lower threshold falls at 93 % and rises near 95 %, the upper one rises at 105.3 % and
+falls near 104.8 %. Above the upper threshold an NMOS on VOUT sinks up to about 30 mA (36 mA at tt,
+29 mA at ss_cold), driven linearly so that it holds the output at the threshold without ringing. It
+is off inside the window and in shutdown.
+
+When PG falls while the sequencer is in On, as in a sag that stays above the lockout, the sequencer
+runs Boost and Settle again, so the gate slews back at the boosted rate when VIN returns.
 
 ### Load rules
 

@@ -112,6 +112,44 @@ runs of the schematic at the corner named.
 - **Pull-down out of the model range.** The first VOUT pull-down used L 40 um, beyond the largest
   g5v0d10v5 bin (L 20 um). It is W 0.5 um and L 20 um.
 
+## Supply events (release 2)
+
+- **Wake-up from a charged output, at its cause.** From 2.5 V at ff_hot the output peaked at
+  3.64 V. The amplifier output left VIN at the boosted slew (about 10 V/us into C1) and passed the
+  pass device's threshold at that rate. The inner loop through Cc stops the gate only once the
+  output moves, and it took tens of ns to do so, so the gate undershot, the output rose at
+  13 to 17 V/us and reached 3.3 V before the amplifier (pulling up at I_tail / C1, about 5 V/us)
+  could lift the gate back. A ramp from 0 V hides this, because the loop has settled onto its
+  Cc-limited ramp long before the target. Two changes were tried on the schematic with the same
+  stimulus (ff_hot, EN at 0.255 us, 1 mA):
+  1. every segment enabled at gate release, so that the pass width is fixed before the loop
+     engages: 3.457 V from 2.5 V, 3.491 V from 3.0 V, wake-up from 0 V unchanged at 1.17 us. Not
+     kept: the undershoot of the gate remains.
+  2. a soft start of the amplifier's reference (insera_ss: VREF through about 200 kOhm into 1 pF,
+     held at VSS while GATE_EN is low). The loop then runs closed while REF passes the
+     pre-charged FB, where the reference moves at well under its initial rate: 3.306 V from
+     2.5 V and 3.303 V from 3.0 V at ff_hot. From 0 V the first part of the ramp is still
+     slew-limited, and wake-up moved from 1.17 to 1.40 us at ff_hot and from 2.42 to 2.40 us at
+     ss_cold. Kept.
+- **Overshoot after a fast recharge of VIN.** A sag to 3.35 V at 1 mA recharged in 0.2 us gave
+  3.556 V at tt (static controls, extracted buffer). C1 sat between the amplifier output and VSS,
+  so the gate stayed where it was while VIN stepped up 1.65 V, and the pass device's Vsg rose with
+  the step. C1 now runs to VIN (C1A direct, C1B through a PMOS switch with its own inverter), so
+  the amplifier output and the pass gate ride the step. The same case gives 3.319 V (schematic
+  buffer, tt), and 3.315 to 3.332 V over the three corners. The loop is unchanged in AC (VIN and
+  VSS are both AC ground), and the line excursion fell from 19.3 to 10.4 mV and PSRR at 100 kHz
+  rose from 39.3 to 49.2 dB (ss_cold) as a side effect.
+- **Floating C1B plate in the light range.** With the old NMOS switch to VSS, the plate floated
+  while RANGE_HI was low, so the charge it brought back at the next hand-over to heavy depended on
+  how far the amplifier output had moved since the last one, line steps included. On VIN, the
+  amplifier output follows VIN, so only the change of the pass and follower Vsg with load remains,
+  and the switch's junction and channel leakage pull the plate towards VIN, its level in the heavy
+  range.
+- **Output left charged after a supervisor shutdown.** The VOUT pull-down of the pass device was
+  W 0.5 L 20 (about 100 kOhm, a 200 us time constant with 2 nF), so an output at light load stayed
+  charged for hundreds of microseconds after VDD18 failed. It is W 2 L 1 (about 2 kOhm), which
+  empties the output within 20 us and also speeds the discharge during a sag reset.
+
 ## Benches and tools
 
 - **Driver pulses with zero width.** `pulse(0 30m t 10n 10n 0 2u)` makes ngspice take the width as
