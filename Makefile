@@ -102,7 +102,7 @@ crossings: netlists layout rtl
 # The sag bench over its wider grid (sag depth, recharge time, range) at the three corners, outside
 # CI. Every line that signoff prints goes into doc/events.txt, misses too. A run that signoff cannot
 # finish (a status other than 0 or 1) stops the target.
-EVENT_CORNERS := --corner tt,ss_cold,ff_hot --samples 0 -j 6
+EVENT_CORNERS := --corner tt,ss_cold,ff_hot --samples 0 -j 4
 
 events: netlists layout rtl
 	rm -rf build/events && mkdir -p build/events

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed against the specification before any design work, by hand calculation from
 the kit's device models, hunting ordinary operation, limits and mode changes, and the budgets. A
 second review of the plan added the cases marked R2, and a review of the first built circuit the
-cases marked R3. Each fault found is listed with the fix taken and the row or run of this project
-that covers it.
+cases marked R3. A review of the first release, which ran it in cases that no bench covered, added
+the cases marked R4, and a review of the plan for supervision before its design the cases marked R5.
+Each fault found is listed with the fix taken and the row or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -88,11 +89,11 @@ that covers it.
        ``vout_heavy_mismatch_corners`` (30 samples at ss_cold and ff_hot)
    * - R3 case 2. A wake-up from a 2.5 V pre-charged output peaks at 3.53 V at ff_hot.
      - medium
-     - FB lags the boosted ramp where the feed-forward capacitor does not match the FB node
-       capacitance. It was enlarged with the input pair (133 fF). The peak is 3.64 V at ff_hot with
-       the blocks extracted. Three attempts are recorded in the pending list, and the row stays
-       there.
-     - Own rows ``wake_precharged`` and ``wake_precharged_peak``
+     - The amplifier output leaves VIN at the boosted slew and passes the pass device's threshold
+       at that rate, so the gate undershoots before the inner loop can stop it. The amplifier's
+       reference now passes a soft start (``insera_ss``), and the loop meets a charged output
+       closed. The row's limit is now 3.40 V, from 2.5 V and from 3.0 V.
+     - Own rows ``wake_precharged`` and ``wake_precharged_peak`` (2.5 and 3.0 V, every corner)
    * - R3 case 3. The power-good comparator's output is high for 0.34 us while its bias starts,
        hidden only by the sequencer's timing.
      - medium
@@ -123,3 +124,80 @@ that covers it.
      - Every configuration in ``signoff/`` is run. Scratch configurations stay out of the
        repository.
      - ``make signoff``
+   * - R4 case 1. EN high while the bootstrap capacitor is still empty, VIN then rising from 0 to
+       5 V in 0.5 us. The sequencer never sees VIN, so bias, gate release and every segment arrive
+       with VIN: the output reaches 4.92 V at tt, 5.36 V at ff_hot, and PG rises at 4.1 V.
+     - high
+     - ``insera_sup`` with a VIN lockout (3.50 V rising, 3.15 V falling) into the sequencer through
+       SUP_OK. Ramp waits for it.
+     - Own rows ``en_before_vin_peak``, ``en_before_vin_pg``, ``sup_vin_rise``, ``sup_vin_fall``;
+       ``make events`` with 0.2 and 0.5 us edges
+   * - R4 case 2. At 1 mA VIN sags to 3.0 V and is recharged to 5 V: 3.58 V with a 0.5 us edge. The
+       gate sits at its floor in dropout and slews back at the unboosted rate.
+     - high
+     - A sag below the lockout resets the sequencer and wakes it again. A loss of PG while On runs
+       Boost and Settle again. C1 returns to VIN, so the amplifier output and the pass gate ride the
+       recharge. The upper threshold's clamp bounds what is left.
+     - Own rows ``sag_peak`` and ``sag_pg`` (3.0 and 3.35 V, 0.2 us); ``make events`` over 3.0,
+       3.2 and 3.35 V, 0.2, 0.5 and 10 us and both ranges
+   * - R4 case 3. VDD18 falls while EN is high. Every up-shifter holds its last state, so the
+       regulator runs with no control (74 uA from VIN at tt, 99 uA at ff_hot).
+     - medium
+     - A VDD18 check in ``insera_sup`` joins SUP_OK and drives HOLD, which forces every up-shifter
+       low in either latch state. A bias-free detector keeps HOLD once VDD18 has gone, and the
+       output pull-down empties the output.
+     - Own rows ``vdd18_lost_current``, ``vdd18_lost_output``, ``lsup_hold_time``,
+       ``sup_shutdown_current``
+   * - R4 case 4. The model is compared at one point only. The light-range wake-up at 10 uA gives
+       1.20 us in the model and 2.68 us on the transistors at ff_hot.
+     - high
+     - The model now describes the amplifier's saturated output current, C1 and Cc, the follower's
+       one-sided slew, the pass device's measured characteristic, the preload and the soft start,
+       so the light wake-up's heavy loop and the preload release follow from them.
+     - Own rows ``model_wakeup_light`` and ``model_precharged_peak`` (every corner)
+   * - R4 case 5. The sequencer's registers reset only while EN is low, and On never rewrites the
+       segment word, so an upset or a VDD18 start with EN high can leave a stuck configuration.
+     - medium
+     - SUP_OK resets the sequencer. The segment word is rewritten from range_hi on every tick of
+       On, Boost and Settle, and unused state codes return to Off. The datasheet requires EN low
+       while VDD18 rises.
+     - ``sequencer_bench`` and the directed test, with every illegal state forced, the segment
+       word upset in each range and SUP_OK dropped in every state
+   * - R4 case 6. The light-range wake-up at 10 uA takes 2.68 us at ff_hot, against 1.16 us at
+       1 mA, as the output dips to the 2 % band's edge 1.4 us after the ramp.
+     - low
+     - Covered by the soft start and the model repair (R4 case 4). The row keeps its margin.
+     - Own row ``wake_light``
+   * - R4 case 7. RANGE high at 10 uA: after PG rises the preload's release lifts the output to
+       3.333 V, which the load takes 12 us to pull back.
+     - low
+     - The clamp bounds the peak above 105 %. The heavy configuration's margin at light loads is a
+       separate row, still open.
+     - Own rows ``pm_heavy_light_loads`` (pending), ``pgcomp_clamp_current``
+   * - R5 case 1. Ramp waiting for a lockout comparator built like the power-good comparator (bias,
+       hold RC, comparator, synchroniser, divider settling) moves the ss_cold wake-up from 2.42 us
+       to 3.2 to 3.6 us.
+     - high
+     - SUP_OK is held low by a bias-ready signal rather than an RC, the VIN divider has
+       feed-forward capacitors, and SUP_OK is valid about 0.15 us after EN.
+     - Own row ``sup_delay`` (at most 0.5 us), ``wakeup``
+   * - R5 case 2. Sags that bottom between the lockout's falling threshold and the dropout point
+       leave the loop saturated with no reset.
+     - high
+     - Recovery Boost on a loss of PG, C1 on VIN, the clamp.
+     - Own rows ``sag_peak`` and ``sag_pg`` at 3.35 V; ``make events`` at 3.2 V
+   * - R5 case 3. A VDD18 dip to 0.9 V for 0.5 us at 10 mA: forcing the up-shifters low while the
+       sequencer stays in On collapses the output, keeps PG high and then releases every control
+       together. A 1.0 V threshold is also below the level where the up-shifters still switch.
+     - high
+     - The VDD18 check (1.37 V falling, 1.53 V rising) joins SUP_OK, which resets the sequencer, and
+       its rising side waits at least 4 ticks.
+     - Own rows ``vdd18_dip_peak``, ``vdd18_dip_recovered``, ``sup_vdd18_fall``,
+       ``sup_vdd18_rise``, ``sup_vdd18_delay``, ``sup_dip_hold``
+   * - R5 case 4. VREF still ramping or open: the lockout and power good both scale with VREF, so
+       at 0.6 V the output regulates to 1.65 V with PG high from about 1.2 V, and at 0 V the
+       comparator's start-up hold is off.
+     - high
+     - A VREF check inside SUP_OK whose threshold (about 0.9 V) comes from the supervisor's bias
+       current in a matched res_high_po.
+     - Own rows ``vref_ramp_pg`` (PG judged against 2.75 VREF) and ``vref_open_pg``

@@ -14,9 +14,8 @@ module insera_ldo_model (
   // PARAMETERS
   // Typical values, from the model bench's block runs at tt. A file named by +insera_params=FILE,
   // with one "NAME value" line for each parameter in SI units, replaces them (the model bench
-  // writes one for each corner). The upper threshold with its clamp and the supervisor hold their
-  // design values here. The bench sets them, and the soft start, from their own block runs, or
-  // tells the model that the circuit has none.
+  // writes one for each corner). The upper threshold with its clamp, the supervisor and the soft
+  // start hold their design values here; the bench sets them from their own block runs.
   real T_BIAS           = 0.13e-6;   // EN to 90 % of the amplifier tail current
   real I_TAIL_LIGHT     = 0.379e-6;  // amplifier tail, no sensed load
   real I_TAIL_HEAVY     = 1.89e-6;
@@ -39,7 +38,7 @@ module insera_ldo_model (
   real SENSE_RATIO      = 9.44e-3;   // sense current over pass current
   real V_LIN            = 0.109;     // V at FB, saturated current x tanh(error / V_LIN) is the output
   real T_HOLD           = 0.223e-6;  // gate release to the amplifier output leaving VIN
-  real T_SOFT           = 0.0;       // time constant of the reference's soft start, 0 without one
+  real T_SOFT           = 0.2e-6;    // time constant of the reference's soft start
   real C1_HEAVY         = 1.24e-12;  // amplifier output node
   real C1_LIGHT         = 0.407e-12;
   real C_CC             = 2.10e-12;  // Cc, output to the amplifier's folding node
@@ -66,7 +65,7 @@ module insera_ldo_model (
   real C_LOAD           = 2e-9;      // output capacitor
   real R_PRELOAD        = 16.2e3;
   real R_DIVIDER        = 1.2e6;     // feedback divider, connected while the bias is enabled
-  real R_SHUTDOWN       = 100e3;     // output pull-down while the gate is tied off
+  real R_SHUTDOWN       = 2e3;       // output pull-down while the gate is tied off
   real PASS_I [0:20]    = '{0.0, 2.58e-14, 8.27e-13, 2.17e-11, 5.46e-10, 1.18e-8, 1.87e-7, 1.52e-6,
                             5.09e-6, 1.05e-5, 1.71e-5, 2.48e-5, 3.33e-5, 4.25e-5, 5.23e-5, 6.25e-5,
                             7.30e-5, 8.39e-5, 9.49e-5, 1.06e-4, 1.17e-4};   // A/um, gate drive 0 to 3 V

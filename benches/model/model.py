@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -29,6 +30,9 @@ T_ENABLE = 1.006e-6
 # Pass current table of the iv run, every 0.15 V of gate drive from 0 to 3 V
 PASS_POINTS = 21
 
+# The bench runs its decks side by side, at most this many at once, since signoff runs the other
+# benches and corners on the same cores.
+PARALLEL = 3
 RUNNING = []
 
 
@@ -75,6 +79,8 @@ def simulate(deck, env, params=None, wanted=()):
     lines += [f".param {name}={value:.6e}" for name, value in (params or {}).items()]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + expand(body, folder))
     (folder / ".spiceinit").write_text(SPICEINIT)
+    while sum(process.poll() is None for process in RUNNING) >= PARALLEL:
+        time.sleep(0.2)
     process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=open(folder / "run.log", "w"),
                                stderr=subprocess.STDOUT)
     RUNNING.append(process)
@@ -208,13 +214,13 @@ def model_run(env, values, name, vin, range_value, load, v_start, stop):
 def main():
     env = environment()
     vin = env["SIGNOFF_VDD"]
+    values = parameters(env)
     circuits = {
-        "wake": simulate(BENCH / "wake.sp", env, wanted=("t_wake",)),
         "wake_light": simulate(BENCH / "wake_light.sp", env, wanted=("t_wake_light",)),
+        "wake": simulate(BENCH / "wake.sp", env, wanted=("t_wake",)),
         "precharged": simulate(BENCH / "precharged.sp", env, wanted=("v_peak",)),
     }
     try:
-        values = parameters(env)
         times, vout = model_run(env, values, "wake", vin, 1, 1e-3, 0.0, 6e-6)
         t_model = wake_time(times, vout, T_ENABLE, 5e-6, 6e-6) * 1e6
         times, vout = model_run(env, values, "wake_light", vin, 0, 10e-6, 0.0, 20e-6)

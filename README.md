@@ -20,7 +20,8 @@ A supervisor keeps the regulator either regulating or off through every supply e
 bootstrap supply: a VIN lockout (3.50 V rising, 3.15 V falling), a VREF check and a VDD18 check
 reset the sequencer through SUP_OK, and the VDD18 check forces every up-shifter low while VDD18 is
 short. Power good has a window of 93 % to 105 % of the output, with an NMOS clamp of about 30 mA
-above it, and a loss of power good while running runs the boost again.
+above it, and a loss of power good while running runs the boost again. EN must stay low while VDD18
+rises.
 
 ```
         1.8 V control domain                  |                  VIN domain (3.8 to 5.5 V)
@@ -102,6 +103,7 @@ Other targets, outside CI:
 | `make plots` | seven benches at tt (dropout at ss_cold) and the datasheet's curves (needs matplotlib) |
 | `make layout_plots` | the layout pictures (needs the klayout Python module) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.txt |
+| `make events` | the sag bench over sags to 3.0, 3.2 and 3.35 V, recharges in 0.2, 0.5 and 10 us and both ranges, and EN before VIN with 0.2 and 0.5 us edges, at the three corners, into doc/events.txt |
 
 The real-number model, rtl/insera_ldo_model.sv, is compiled with rtl/insera_seq.sv. The datasheet
 gives its ports, its parameters and its agreement with the transistors.
@@ -112,3 +114,4 @@ gives its ports, its parameters and its agreement with the transistors.
 - `doc/design_review.rst`: the faults that the plan's reviews found, their fixes and the rows that cover them.
 - `doc/design_notes.md`: the failures met while designing, with cause and fix.
 - `doc/crossings.txt`: the last `make crossings` run, misses included.
+- `doc/events.txt`: the last `make events` run, misses included.

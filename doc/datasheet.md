@@ -166,6 +166,48 @@ values.csv). The worst column is the worst of the three corners, or the corner n
 | Power-good trip | falling, at the tap against VREF | -1.0 mV | -1.1 mV (ff_hot) | | pgcomp_check |
 | Whole circuit | settled output error through wake-up, pulses, hand-overs | 0.11 % | 0.25 % (ff_hot) | at most 3 % | func |
 
+### Release 2
+
+The supervisor, the window comparator with its clamp, the soft start and C1 on VIN changed the
+circuit after the table above was made. These figures come from the same benches, with the
+amplifier, buffer, compensation capacitor and divider extracted. The first block is the
+`signoff run` of commit a2f7594 on a clean clone, which was stopped before its end, the second
+`signoff sim` runs of one bench at one corner on the working tree of that commit or of its parent,
+as named.
+
+| Parameter | Conditions | tt | Worst | Limit | Bench |
+|---|---|---|---|---|---|
+| Wake-up time | EN to within 2 %, heavy, 1 mA | 1.77 us | 2.57 us (ss_cold) | at most 3.0 us | wake |
+| Wake-up time | light, 10 uA | 1.76 us | 2.56 us (ss_cold; ff_hot not reached) | at most 3.0 us | wake_light |
+| Wake-up time | from 2.5 V, heavy, 1 mA | 2.00 us | 3.58 us (ss_cold, a miss) | at most 3.0 us | wake_precharged |
+| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.335 V | 3.335 V (tt; ff_hot and ss_cold from 3.0 V not reached) | at most 3.40 V | wake_precharged |
+| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 180 mV | 195 mV (ff_hot) | at most 450 mV | load_step |
+| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 10.2 mV | 10.7 mV (ff_hot) | at most 60 mV (stretch) | line |
+| PSRR | 100 kHz, heavy, 3 mA | 44.3 dB | 40.7 dB (ff_hot) | at least 30 dB (stretch) | psrr |
+| Ground current | light, no load | 17.8 uA | | at most 40 uA | iq |
+| Ground current | heavy, 0.5 mA | 122.6 uA | | at most 150 uA | iq |
+| Shutdown current | | | 0.30 uA (ff_hot) | at most 2 uA | shdn |
+| Dropout | 10 mA, output 1 % low | | 99 mV (ss_cold) | at most 350 mV | dropout |
+| Bias start-up | to 90 % of its current | 0.13 us | 0.47 us (ss_cold) | at most 1.0 us | start |
+
+| Parameter | Conditions | Figure | Limit | Run |
+|---|---|---|---|---|
+| VIN lockout | rising, falling | 3.542 to 3.573 V, 3.128 to 3.147 V | 3.35 to 3.65 V, 3.00 to 3.30 V | sup_check, three corners |
+| EN to SUP_OK | | 0.143 to 0.177 us | at most 0.5 us | sup_check, three corners |
+| Supervisor current | enabled | 1.26 to 2.54 uA | at most 3 uA | sup_check, three corners |
+| Supervisor current | BIAS_EN low | 52 nA (ff_hot) | at most 100 nA | sup_check |
+| VDD18 check | falling, rising, rising delay | 1.36 to 1.38 V, 1.51 to 1.54 V, 0.67 to 1.01 us | | sup_check, three corners |
+| Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.309 V (tt), 3.304 V (ss_cold) | at most 3.40 V | en_before_vin |
+| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.311 to 3.316 V (ss_cold), 3.321 to 3.378 V (ff_hot) | at most 3.40 V | sag |
+| PG faults | EN before VIN, sags, VREF open | 0 | 0 | en_before_vin, sag, vref_open |
+| Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.300 V, then 3.296 V after the wake-up (tt) | at most 3.40 V | vdd18_dip |
+| Input current, VDD18 lost | 45 to 50 us after VDD18 fails, EN high | 0.18 uA (ff_hot) | at most 2 uA | vdd18_lost |
+| Output clamp | VOUT 3.55 V | 29.4 mA (ss_cold) to 36.7 mA (tt) | | pgcomp_check, three corners (schematic) |
+| Upper trip | PGH against VREF, rising | 1.0 to 3.7 mV | | pgcomp_check, three corners (schematic) |
+
+The event rows of the second block at the corners not named, and vref_ramp, were not run before
+this release was written down; the sign-off run of the release judges them.
+
 ## Sequencer
 
 insera_seq is synthesised and routed by the kit's stock OpenROAD flow on sky130hd (`make seq_flow`,
@@ -187,7 +229,8 @@ real-number model and the reset test run in Icarus (`make seq_sim`).
 ## Typical curves
 
 The PNG files are made by `doc/plots.py` from the runs of `make plots` on commit 2b28bb3, with the
-four drawn blocks extracted.
+four drawn blocks extracted. They predate release 2 and were not made again: the soft start slows
+the wake-up curve's start, and C1 on VIN lowers the line curve's excursion.
 
 ![Wake-up](wake_tt.png)
 
@@ -241,11 +284,22 @@ PNG files are made by `doc/layout_plots.py` (`make layout_plots`).
 ## Real-number model
 
 rtl/insera_ldo_model.sv stands in for the regulator in chip simulations. It contains insera_seq
-(rtl/insera_seq.sv, which must be compiled with it) and models the analog core on a 2 ns step:
-bias start, gate release, the Cc-limited slew, the loop time constant of each range, dropout from
-the on-resistance of the enabled width, load regulation, the hand-over steps and the power-good
-comparator with its hysteresis and delay. It needs a simulator with real ports (Icarus 13 with
--g2012 serves).
+(rtl/insera_seq.sv, which must be compiled with it) and models the analog core on a 1 ns step at
+the level of its circuit:
+- the amplifier's output current, a tanh of the error at FB limited by the smaller of the tail and
+  the folding sink, both following the sensed load, with boost;
+- the amplifier output node (C1 of each range), with Cc feeding the output's slew back into it, and
+  the amplifier output held at VIN for a measured time after the gate release;
+- the follower, which pulls the gate down at once but up only at its bias current over the gate
+  capacitance of the enabled width;
+- the pass current from a measured table per um of enabled width, limited in dropout;
+- the soft start of the reference, the preload, the divider and the output pull-down;
+- the window comparator with its delay, the upper threshold with its clamp, and the supervisor's
+  VIN lockout with SUP_OK.
+
+The light-range wake-up (the heavy loop below 1 mA, the hand-over and the preload's release), the
+hand-over glitch and the wake-up from a charged output follow from these mechanisms rather than
+being fitted. It needs a simulator with real ports (Icarus 13 with -g2012 serves).
 
 | Port | Type | Function |
 |---|---|---|
@@ -257,53 +311,44 @@ comparator with its hysteresis and delay. It needs a simulator with real ports (
 
 Without arguments the model uses its typical parameters, from the model bench's block runs at tt.
 `+insera_params=FILE` replaces them with one `NAME value` line each, in SI units. The model bench
-(benches/model) writes such a file for each corner in build/signoff/insera/spec/model/CORNER/model/
-params.txt. The model prints how many parameters it read, and stops on an unknown name.
+(benches/model) runs the block decks at each corner (bias, currents, iv, ea, release, slew, light,
+pass, window, sup, soft and buf) and writes such a file in build/signoff/insera/spec/model/CORNER/
+model_wake/params.txt. The model prints how many parameters it read, and stops on an unknown name.
+The output pull-down in shutdown is not measured and holds its design value (2 kOhm).
 
-| Parameter | tt | Block run |
-|---|---|---|
-| T_BIAS, EN to 90 % of the tail current | 0.13 us | bias |
-| T_GATE, gate release to the start of the boosted ramp | 0.42 us | gate: the regulator with the sequencer's control timing |
-| SR_BOOST, SR_NORMAL, output slew | 4.8, 13.8 V/us | slew: 0.6 V steps of VREF |
-| TAU_HEAVY, TAU_HEAVY_10M, TAU_LIGHT, loop time constants | 97 ns at 1 mA, 68 ns at 10 mA, 0.48 us at 100 uA | slew and light: 10 mV steps of VREF |
-| R_HEAVY, R_LIGHT, on-resistance in dropout | 9.0 Ohm at 10 mA with every segment, 100 Ohm at 1 mA with seg0 | pass: the regulator at VIN 3.3 V |
-| VREG_*, RLOAD_*, output and load regulation | 3.293 V and -3.75 V/A light, 3.297 V and 0.115 V/A heavy | slew and light |
-| HANDOVER_DROP, HANDOVER_RISE, largest hand-over excursion | 25.6, 25.2 mV | handover: 1 mA |
-| PG_FALL, PG_RISE, T_CMP, comparator | 92.7 %, 95.6 %, 0.37 us | pgcomp: the divider and comparator |
+The model is compared with three transistor runs of the whole circuit at each corner: the wake
+bench's wake-up (heavy, 1 mA), the wake_light bench's (light, 10 uA) and a heavy wake-up at 1 mA
+from an output pre-charged to 3.0 V.
 
-R_HEAVY and R_LIGHT, and the dropout figure below, come from `signoff sim` of the model bench on
-commit 0989c10, whose pass deck replaced the one of 2b28bb3. The other parameters and the wake-up
-figures of that run equal those of 2b28bb3. The unboosted slew is the larger because the load-tracking part of the tail is cut while BOOST is
-high. The model's wake-up time is compared with a transistor wake-up of the whole circuit (the wake
-bench's circuit and stimulus) at each corner.
+| Corner | Heavy wake-up, model / transistors | Light wake-up, model / transistors | Peak from 3.0 V, model against transistors |
+|---|---|---|---|
+| tt | 1.721 us / 1.773 us (2.95 %) | 1.706 us / 1.763 us (3.20 %) | -24.0 mV |
+| ss_cold | 2.368 us (7.95 %) | (7.93 %) | -3.4 mV |
+| ff_hot | 1.199 us (10.9 %) | 6.950 us / 1.306 us (432 %) | -5.4 mV |
 
-| Corner | Model | Transistors | Disagreement | Limit |
-|---|---|---|---|---|
-| tt | 1.778 us | 1.793 us | 0.80 % | at most 15 % |
-| ss_cold | 2.405 us | 2.420 us | 0.61 % | at most 15 % |
-| ff_hot | 1.204 us | 1.161 us | 3.75 % | at most 15 % |
+The limits are 15 % for both wake-ups and 50 mV for the peak. The tt column comes from `signoff sim
+signoff/insera.toml model --corner tt` on the working tree of commit a2f7594, the other two from
+the model bench of a `signoff run` of a2f7594 on a clean clone, which was stopped before its end.
+At ff_hot the model's light wake-up misses: after the preload's release the model's output rises to
+3.335 V and decays at the 10 uA load, while the transistors' stays inside the 2 % band. The row
+stands on the pending list.
 
-In dropout at ss_cold the model's output at 10 mA sits 94 mV below VIN (R_HEAVY of that corner,
-9.39 Ohm), against the dropout bench's 99 mV at the point where the output is 1 % low. The model's
-PG rises about 0.2 us earlier than the transistors' at tt (2.92 us after EN in the
-sequencer bench, about 3.1 us in the wake-up curve). Inside the regulator the comparator's delay
-was 0.43 us at tt (a run of the wake bench with its inner nodes saved) against 0.37 us in its block
-run, and PG moves in whole ticks. The model does not cover line transients or PSRR, noise, temperature within a run, or the output's
-overshoot when a heavy load is released, which it shows larger than the transistors do. The light
-range's time constant is its 100 uA value at every load, and every hand-over step moves the output
-by the largest excursion of the block run.
+The model does not cover line transients or PSRR, noise, or temperature within a run.
 
 ## Limits of this release
 
 - The output sits 1 to 8 mV below 3.3 V over line, load and corners.
-- In the heavy configuration the loop margin is 17 to 21 deg at 10 uA, and 35 deg at 100 uA at
-  ff_hot. The heavy range is specified from 0.5 mA, the preload covers the wake-up, and a hand-over
-  at 10 uA moves the output by 22 mV or less.
-- A wake-up from a 2.5 V pre-charged output peaks at 3.64 V at ff_hot.
+- In the heavy configuration the loop margin is 16 to 20 deg at 10 uA, and 31 deg at 100 uA at ff_hot.
+  The heavy range is specified from 0.5 mA, the preload covers the wake-up, and a hand-over at
+  10 uA moves the output by 22 mV or less.
 - The amplifier's DC gain is 54 dB at ff_hot (73 dB at tt), where the output-side load cascode
   leaves saturation.
 - At ss, -40 C and 5.5 V, a 100 us VIN ramp with EN tied high gives a bias start-up of 3.7 us
   (make crossings), because the bias current still rises by 11 % between 4.95 and 5.5 V.
+- The bottom plate of the heavy part of C1 floats in the light range, so a hand-over to heavy after
+  a load step in the light range moves the output by up to about 50 mV at ff_hot (a hand-over
+  bench with a history, not kept in the project).
+- The supervisor's VDD18 check works at its thresholds only while the regulator is enabled. With
+  EN low its bias-free detector forces the up-shifters low only once VDD18 is below about 0.7 to
+  1.0 V, which the up-shifters' own hold devices cover.
 - The sequencer's layout is not checked by LVS: the flow's LVS step does not run as installed.
-- PG follows the comparator, which has no upper threshold, so it stays high if the output is pulled
-  above its range.

@@ -139,16 +139,94 @@ runs of the schematic at the corner named.
   buffer, tt), and 3.315 to 3.332 V over the three corners. The loop is unchanged in AC (VIN and
   VSS are both AC ground), and the line excursion fell from 19.3 to 10.4 mV and PSRR at 100 kHz
   rose from 39.3 to 49.2 dB (ss_cold) as a side effect.
-- **Floating C1B plate in the light range.** With the old NMOS switch to VSS, the plate floated
-  while RANGE_HI was low, so the charge it brought back at the next hand-over to heavy depended on
-  how far the amplifier output had moved since the last one, line steps included. On VIN, the
-  amplifier output follows VIN, so only the change of the pass and follower Vsg with load remains,
-  and the switch's junction and channel leakage pull the plate towards VIN, its level in the heavy
-  range.
+- **Floating C1B plate in the light range (checked, not mended).** The plate floats while
+  RANGE_HI is low, with the old NMOS switch to VSS as with the PMOS switch to VIN, so the charge it
+  brings back at the next hand-over to heavy depends on how far the amplifier output has moved
+  since the last one. On VIN the output follows VIN, so line steps no longer move it, but load
+  steps still do. A variant of the handover bench with a history, not kept in the project (light
+  range at 1 mA, then 10 uA for 20 us, then the hand-over to heavy at 10 uA, C1 on VIN, before the
+  supervisor was added) read the plate 0.10 V above VIN at tt and 0.39 V below it at ff_hot at the
+  hand-over. The hand-over to heavy then moved the output by 5.5 mV at tt,
+  18.7 mV at ss_cold and 52 mV at ff_hot, against 10 mV without the history. Part of the ff_hot
+  figure is the light loop still recovering from the 1 mA step. A keeper that holds the plate at
+  VIN without loading the amplifier output inside the light loop's band needs some 25 MOhm or
+  more; it was not built, and the finding stays on the pending list.
 - **Output left charged after a supervisor shutdown.** The VOUT pull-down of the pass device was
   W 0.5 L 20 (about 100 kOhm, a 200 us time constant with 2 nF), so an output at light load stayed
   charged for hundreds of microseconds after VDD18 failed. It is W 2 L 1 (about 2 kOhm), which
   empties the output within 20 us and also speeds the discharge during a sag reset.
+
+## Supervisor
+
+- **Kick that never ended.** The first start-up pull-up of the supervisor's bias was stronger than
+  the device that senses the core, so the core sat at about 30 uA with its start node mid-rail. The
+  kick is now plain logic from a core copy that charges a ready node (RD), with no ratio to tune.
+- **Slow start.** A ratioed kick stopped at about 20 nA, and the core then took about 1 us to reach
+  its current, so SUP_OK came 0.98 us after EN. Kicking until RD charges brings it to 0.14 to 0.18 us.
+- **VREF check in shutdown.** It drew 0.65 uA from its clamped output node through the source
+  resistor. A series switch now opens it in shutdown.
+- **Lockout taps high at enable.** With the divider's switch at the bottom, the string's own
+  capacitance read the taps 2 to 3 % high for about 1 us. The switch is at the top, and the
+  feed-forward MIMs are sized about 2 % low, so the taps read low, never high, while they settle.
+- **Slow ramps.** On ramps of 1 V per 10 us the comparator read the lockout 0.05 to 0.1 V outward,
+  so a multiplexer picks the 11/32 tap (3.49 V) while VIN counts as low and the 12/32 tap (3.20 V)
+  once it is good.
+- **HOLD lost in a VDD18 dip.** With 20 ns edges BIAS_EN fell before the latch HF had set, the bias
+  stopped and HF collapsed. The biased VDD18 comparator's output (FBAD) was added to the bias
+  enable. In the whole circuit this kept the bias running for good once VDD18 had gone, because
+  FBAD held the bias and the bias held FBAD: 2.92 uA from VIN at ff_hot, 50 us after VDD18 failed
+  with EN high. FBAD now counts only while the bias-free detector still sees VDD18, and the same
+  case reads 0.18 uA.
+- **Bias-free detector.** A 20-unit PMOS string coupled about 500 fF of gate charge into VDD18 and
+  took over 6 us to recover at ss_cold, and a thin-oxide diode under its pull-down moved its
+  release to about 1.6 V at ss, -40 C, 5.5 V. Ten units, no diode and a pull-down of L 20 fixed both.
+  A MIM from VIN into the detector made a fast VIN ramp flag VDD18 as lost for 3 us, and was removed.
+- **VDD18 comparator speed.** A larger mirror slowed dip detection from 0.06 to 0.17 us, so this
+  comparator keeps a small mirror and only the lockout's has the larger one.
+- **Up-shifter HOLD.** A plain pull-down on the latch fights the set device while a dipping VDD18
+  still half drives it. HOLD now cuts the set path with a series device and pulls the other latch
+  node low.
+
+## Power-good window and clamp
+
+- **Clamp gate driven by the first stage.** It slewed at 1 uA into a large gate, pulled 2 nF from
+  3.6 V down to 1.7 V, and a pushed current made it swing between 3.0 and 3.9 V. The clamp is now
+  driven through a chain of current mirrors (gain of about 240) with a limiter at about 50 mA.
+- **Clamp on inside the window at ff_hot.** Leakage of the first mirror, multiplied along the chain,
+  gave 5 to 8 mA. Equal finger widths in each mirror, a weak pull-up on the second stage and
+  100 kOhm on the clamp gate bring it to 40 nA.
+- **Relaxation oscillation.** With 2 to 5 mA pushed into the output, the clamp toggled with an
+  80 to 260 mV ripple: the hysteresis stepped the clamp at every toggle, and the first stage
+  integrated while the chain lagged. The clamp now has its own input devices without hysteresis,
+  the window flag keeps a 20 nA hysteresis current, and 60 fF from VOUT lead the clamp path.
+- **Kick into PGH when the flag switched.** The flag devices' wells sat on the tail node. Their
+  bodies are now on their sources.
+- **Offset.** The first units gave 10.9 mV of sigma, which put the clamp's onset as low as 102.6 %.
+  W 1 L 4 mirror units and W 3 L 3 pair units give 4.8 mV (20 samples at tt).
+- **Clamp pulse at bias start.** The rising tail kicked the high-impedance PGH tap up by about
+  150 mV, and the clamp pulled 12 to 20 mA for 0.3 us. The limiter's gate now takes about 1 us to
+  come up after the bias.
+- **Layout of the divider.** A via of the new PGH link touched the contact head of the unit in the
+  next row, which LVS found. Both new links use the first track.
+
+## Sequencer and model (release 2)
+
+- **Supervisor at start-up.** A plain reset on SUP_OK low would add the supervisor's start-up to
+  every wake-up. SUP_OK resets the sequencer only once it has been seen high since EN. Bias runs
+  from EN, and Ramp waits for the synchronised SUP_OK.
+- **Boost cycling.** A recovery on any loss of PG would cycle Boost for good after a wake-up that
+  ended on the time-out. The recovery runs only if PG has been high since the last Boost.
+- **Illegal state codes in the testbench.** Forcing them needed the state type outside the module,
+  so it is in a package, and the RTL is compiled before the testbenches.
+- **Model ramp too slow.** Taking the boosted saturated current of the tail, which the sinks limit,
+  ramped the model at 4.2 V/us against 5.1 V/us (tt) and 7 against 12 V/us (ff_hot). The current
+  is now the smaller of tail and sink, with the sinks following the load.
+- **C1 of the light range in the model's block run.** Measured downwards it forward-biased the open
+  switch of the heavy capacitor and read the whole 1.07 pF. It is now measured upwards (0.26 pF).
+- **The model at ff_hot before the soft start.** Without the soft start, FB was kicked to -0.43 V
+  during the release surge at ff_hot, which kept the amplifier saturated longer than the model
+  allows, and the light-range wake-up disagreed by 188 %. With the soft start the same bench gives
+  9.1 % at ff_hot.
 
 ## Benches and tools
 
