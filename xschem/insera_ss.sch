@@ -12,7 +12,7 @@ C {ipin.sym} -400 -250 0 0 {name=p4 lab=GATE_EN}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=REF}
 
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RSS W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=VREF}
+C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=RT}
 C {lab_pin.sym} 0 -170 0 1 {name=l2 lab=REF}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=VSS}
 T {about 200 kOhm; with CSS a 0.2 us time constant, so REF passes a pre-charged FB at under 1.5 V/us of output} 40 -210 0 0 0.2 0.2 {}
@@ -31,6 +31,16 @@ C {lab_pin.sym} -20 0 0 0 {name=l7 lab=GATE_ENB}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=VSS}
 T {discharge; L 1 keeps its leakage at 125 C below 1 nA, 0.2 mV across RSS} 60 -10 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MSS W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 270 0 1 {name=l20 lab=VREF}
+C {lab_pin.sym} -20 300 0 0 {name=l21 lab=GATE_EN}
+C {lab_pin.sym} 20 300 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 20 330 0 1 {name=l23 lab=RT}
+T {series switch: VREF carries no current while the gate is tied} 60 290 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MIP W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -131,6 +131,12 @@ runs of the schematic at the corner named.
      2.5 V and 3.303 V from 3.0 V at ff_hot. From 0 V the first part of the ramp is still
      slew-limited, and wake-up moved from 1.17 to 1.40 us at ff_hot and from 2.42 to 2.40 us at
      ss_cold. Kept.
+  The soft start first tied the resistor to VREF, which then carried 6 uA into the discharged
+  capacitor whenever the gate was tied, in shutdown too. A series switch now opens it. A
+  wake-up from 2.5 V at ss_cold still takes 3.58 us: the amplifier needs about 0.85 us there to
+  pull the gate off VIN after the reference has passed FB. Holding the soft start at FB instead of
+  VSS, so that the reference starts at the output's level, gave 3.59 us at ss_cold and a 3.540 V
+  peak at ff_hot from 3.0 V, and was not kept (pending).
 - **Overshoot after a fast recharge of VIN.** A sag to 3.35 V at 1 mA recharged in 0.2 us gave
   3.556 V at tt (static controls, extracted buffer). C1 sat between the amplifier output and VSS,
   so the gate stayed where it was while VIN stepped up 1.65 V, and the pass device's Vsg rose with
