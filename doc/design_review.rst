@@ -92,7 +92,8 @@ Each fault found is listed with the fix taken and the row or run of this project
      - The amplifier output leaves VIN at the boosted slew and passes the pass device's threshold
        at that rate, so the gate undershoots before the inner loop can stop it. The amplifier's
        reference now passes a soft start (``insera_ss``), and the loop meets a charged output
-       closed. The row's limit is now 3.40 V, from 2.5 V and from 3.0 V.
+       closed. The row's limit is now 3.40 V, from 2.5 V and from 3.0 V. The wake-up time from
+       2.5 V misses at ss_cold (3.58 us) and is on the pending list.
      - Own rows ``wake_precharged`` and ``wake_precharged_peak`` (2.5 and 3.0 V, every corner)
    * - R3 case 3. The power-good comparator's output is high for 0.34 us while its bias starts,
        hidden only by the sequencer's timing.
@@ -154,7 +155,8 @@ Each fault found is listed with the fix taken and the row or run of this project
      - The model now describes the amplifier's saturated output current, C1 and Cc, the follower's
        one-sided slew, the pass device's measured characteristic, the preload and the soft start,
        so the light wake-up's heavy loop and the preload release follow from them.
-     - Own rows ``model_wakeup_light`` and ``model_precharged_peak`` (every corner)
+     - Own rows ``model_wakeup_light`` and ``model_precharged_peak`` (every corner). The light
+       wake-up misses at ff_hot (pending).
    * - R4 case 5. The sequencer's registers reset only while EN is low, and On never rewrites the
        segment word, so an upset or a VDD18 start with EN high can leave a stuck configuration.
      - medium

@@ -3,7 +3,7 @@
 Insera is a 3.3 V linear regulator IP for the floating high-side supply of a half-bridge gate
 driver, on SKY130 with its 5 V (g5v0d10v5) devices. It runs from the bootstrap capacitor (VIN,
 3.8 to 5.5 V above the switch node) and feeds the high-side driver and its 2 nF of decoupling. It
-sleeps at leakage level and wakes to a regulated output in 1.2 to 2.7 us, in a light range (to
+sleeps at leakage level and wakes to a regulated output in 1.3 to 2.6 us, in a light range (to
 1 mA) or a heavy range (to 10 mA).
 
 A PMOS-input folded-cascode error amplifier drives a segmented PMOS pass device through a PMOS
@@ -75,13 +75,21 @@ hand-over moves the output by 28 mV or less, the comparator stays low while its 
 the model's own wake-up time is at most 2.41 us (ss_cold). Each drawn block's own configuration ends
 SIGNOFF PASS with zero DRC errors, an LVS match and its row on the block alone.
 
-Four planted faults are caught: Cc returned to the amplifier output (pm_heavy), the divider's tap
-one unit off in its layout (LVS of insera_div), three boost fingers where nine are needed
-(the model's wake-up time at ss_cold) and a power-good filter one tick short (the sequencer bench).
+Release 2 adds the supervision. Its rows, and the figures of the runs made so far, are in the
+datasheet's section "Release 2": the lockout at 3.54 to 3.57 V rising and 3.13 to 3.15 V falling,
+SUP_OK 0.14 to 0.18 us after EN, the output peak at most 3.38 V in every supply event run, and no PG
+fault in any of them.
 
-Two own rows are not met and stand in `signoff/pending` with three recorded attempts each: the
-heavy-configuration margin at 10 uA (16.6 deg) and the peak of a wake-up from a pre-charged output
-(3.64 V at ff_hot). `make test` prints that list.
+Five planted faults are caught: Cc returned to the amplifier output (pm_heavy), the divider's tap
+one unit off in its layout (LVS of insera_div), three boost fingers where nine are needed
+(the model's wake-up time at ss_cold), a power-good filter one tick short (the sequencer bench) and
+the lockout's tap multiplexer with its select lines swapped (the supervisor's rising threshold).
+
+`signoff/pending` lists what is open, and `make test` prints it. Three own rows are not met: the
+heavy-configuration margin at 10 uA (16 to 20 deg, three recorded attempts), the wake-up time from a
+2.5 V pre-charged output at ss_cold (3.58 us, one attempt) and the model's light-range wake-up at
+ff_hot (432 %). The grid of `make events` has not been run yet, and the floating plate of the heavy
+part of C1 in the light range is a finding without a fix.
 
 ## Use
 
@@ -114,4 +122,4 @@ gives its ports, its parameters and its agreement with the transistors.
 - `doc/design_review.rst`: the faults that the plan's reviews found, their fixes and the rows that cover them.
 - `doc/design_notes.md`: the failures met while designing, with cause and fix.
 - `doc/crossings.txt`: the last `make crossings` run, misses included.
-- `doc/events.txt`: the last `make events` run, misses included.
+- `doc/events.txt`: the last `make events` run, misses included (not recorded yet).

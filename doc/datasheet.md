@@ -3,7 +3,7 @@
 Insera is a 3.3 V linear regulator for the floating high-side supply of a half-bridge gate driver.
 It runs from the bootstrap capacitor, between VIN and the switch node VSS, and supplies the
 high-side driver and its 2 nF of decoupling. In shutdown it draws leakage only and holds its
-output at VSS. When EN rises it reaches a regulated output in 1.2 to 2.7 us in either load range,
+output at VSS. When EN rises it reaches a regulated output in 1.3 to 2.6 us in either load range,
 so the driver is ready before its first edge.
 
 The pass device is a g5v0d10v5 PMOS of 2000 um at L 0.5 um in five binary-weighted segments
