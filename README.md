@@ -39,41 +39,44 @@ rises.
 ## Results
 
 The error amplifier, buffer, compensation capacitor and divider are drawn in Magic and simulated
-from their extracted netlists (capacitance only). The bias, pass device, comparator and level
-shifters are xschem schematics with estimated wire loads. The sequencer is SystemVerilog,
-co-simulated in ngspice through d_cosim, and hardened by the kit's stock OpenROAD flow. Every
-figure below comes from `make signoff` (`signoff run` on every configuration in `signoff/`) on
-commit 2b28bb3, read from build/signoff/insera/spec/values.csv. The worst of tt, ss_cold (ss,
-3.8 V, -40 C) and ff_hot (ff, 5.5 V, 125 C) is given where the row applies at every corner.
+from their extracted netlists (capacitance only). The bias, soft start, pass device, comparator,
+supervisor and level shifters are xschem schematics with estimated wire loads. The sequencer is
+SystemVerilog, co-simulated in ngspice through d_cosim, and hardened by the kit's stock OpenROAD
+flow. The figures below come from a `signoff run` of signoff/insera.toml on a clean clone of commit
+a1557be (the circuits as released here), read from the run's bench logs. That run was stopped
+before its end, after the rows of this table; the four drawn blocks' own configurations ended
+SIGNOFF PASS in the run of the commit before it. The worst of tt, ss_cold (ss, 3.8 V, -40 C) and
+ff_hot (ff, 5.5 V, 125 C) is given where the row applies at every corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.292 to 3.299 V | reg_light, all corners |
 | vout_heavy (0.5 to 10 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.292 to 3.299 V | reg_heavy, all corners |
-| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.264 to 3.327 V | reg_light, tt, mean +-3 sigma |
-| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.269 to 3.324 V | reg_heavy, tt, mean +-3 sigma |
-| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 58.5 deg | loop_light, tt, 100 uA |
-| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 60.7 deg | loop_heavy, ss_cold, 10 mA |
-| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 196 mV | load_step, ff_hot |
-| wakeup (heavy, 1 mA) | at most 3.0 us | 2.42 us | wake, ss_cold |
+| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.261 to 3.331 V | reg_light, tt, mean +-3 sigma |
+| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.265 to 3.327 V | reg_heavy, tt, mean +-3 sigma |
+| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 61.0 deg | loop_light, tt, 100 uA |
+| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 61.3 deg | loop_heavy, ss_cold, 10 mA |
+| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 195 mV | load_step, ff_hot |
+| wakeup (heavy, 1 mA) | at most 3.0 us | 2.58 us | wake, ss_cold |
 | dropout (10 mA) | at most 350 mV | 99 mV | dropout, ss_cold |
-| ignd_light (no load) | at most 40 uA | 15.0 uA | iq, tt |
-| ignd_heavy (0.5 mA) | at most 150 uA | 120 uA | iq, tt |
-| ishdn | at most 2 uA | 0.19 uA | shdn, ff_hot |
+| ignd_light (no load) | at most 40 uA | 17.8 uA | iq, tt |
+| ignd_heavy (0.5 mA) | at most 150 uA | 122.6 uA | iq, tt |
+| ishdn | at most 2 uA | 0.30 uA | shdn, ff_hot |
 | bias_startup | at most 1.0 us | 0.47 us | start, ss_cold |
-| function_typical, function | at most 3 % | 0.25 % | func, ff_hot |
-| model_wakeup (model against transistors) | at most 15 % | 3.75 % | model, ff_hot |
+| function_typical, function | at most 3 % | 0.20 % | func, ff_hot |
+| model_wakeup (model against transistors) | at most 15 % | 5.4 % | model, ss_cold |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | seq_sim |
-| sequencer_setup, sequencer_hold (8 MHz, 5 % derate) | at least 0 ns | 102.5 ns, 0.148 ns | seq_flow, slow and fast |
+| sequencer_setup, sequencer_hold (8 MHz, 5 % derate) | at least 0 ns | 102.5 ns, 0.156 ns | seq_flow, slow and fast |
 | sequencer_route | 0 | 0 | seq_flow |
-| line_step (stretch) | at most 60 mV | 19.3 mV | line, tt |
-| psrr_100k (stretch) | at least 30 dB | 39.3 dB | psrr, ss_cold |
+| line_step (stretch) | at most 60 mV | 10.7 mV | line, ff_hot |
+| psrr_100k (stretch) | at least 30 dB | 40.8 dB | psrr, ff_hot |
 
-The design review's own rows are in `signoff/insera.toml`. Among them, the output spread under
-mismatch at ss_cold and ff_hot is 3.262 to 3.332 V (light) and 3.267 to 3.326 V (heavy), every
-hand-over moves the output by 28 mV or less, the comparator stays low while its bias starts, and
-the model's own wake-up time is at most 2.41 us (ss_cold). Each drawn block's own configuration ends
-SIGNOFF PASS with zero DRC errors, an LVS match and its row on the block alone.
+The design review's own rows are in `signoff/insera.toml`. In the release before this one the
+output spread under mismatch at ss_cold and ff_hot was 3.262 to 3.332 V (light) and 3.267 to
+3.326 V (heavy) and every hand-over moved the output by 28 mV or less; those rows were not reached
+by the stopped run above. The model's own wake-up time is at most 2.44 us (ss_cold). Each drawn
+block's own configuration ends SIGNOFF PASS with zero DRC errors, an LVS match and its row on the
+block alone.
 
 Release 2 adds the supervision. Its rows, and the figures of the runs made so far, are in the
 datasheet's section "Release 2": the lockout at 3.54 to 3.57 V rising and 3.13 to 3.15 V falling,
@@ -88,7 +91,7 @@ the lockout's tap multiplexer with its select lines swapped (the supervisor's ri
 `signoff/pending` lists what is open, and `make test` prints it. Three own rows are not met: the
 heavy-configuration margin at 10 uA (16 to 20 deg, three recorded attempts), the wake-up time from a
 2.5 V pre-charged output at ss_cold (3.58 us, one attempt) and the model's light-range wake-up at
-ff_hot (432 %). The grid of `make events` has not been run yet, and the floating plate of the heavy
+ff_hot (425 %). The grid of `make events` has not been run yet, and the floating plate of the heavy
 part of C1 in the light range is a finding without a fix.
 
 ## Use

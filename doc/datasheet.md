@@ -171,19 +171,19 @@ values.csv). The worst column is the worst of the three corners, or the corner n
 The supervisor, the window comparator with its clamp, the soft start and C1 on VIN changed the
 circuit after the table above was made. These figures come from the same benches, with the
 amplifier, buffer, compensation capacitor and divider extracted. The first block is the
-`signoff run` of commit a2f7594 on a clean clone, which was stopped before its end, the second
-`signoff sim` runs of one bench at one corner on the working tree of that commit or of its parent,
-as named.
+`signoff run` of commit a1557be on a clean clone, which was stopped before its end, the second
+`signoff sim` runs of one bench at one corner on the working trees of a2f7594 and of its parent,
+whose circuits differ from a1557be's only by the soft start's series switch.
 
 | Parameter | Conditions | tt | Worst | Limit | Bench |
 |---|---|---|---|---|---|
-| Wake-up time | EN to within 2 %, heavy, 1 mA | 1.77 us | 2.57 us (ss_cold) | at most 3.0 us | wake |
-| Wake-up time | light, 10 uA | 1.76 us | 2.56 us (ss_cold; ff_hot not reached) | at most 3.0 us | wake_light |
-| Wake-up time | from 2.5 V, heavy, 1 mA | 2.00 us | 3.58 us (ss_cold, a miss) | at most 3.0 us | wake_precharged |
-| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.335 V | 3.335 V (tt; ff_hot and ss_cold from 3.0 V not reached) | at most 3.40 V | wake_precharged |
+| Wake-up time | EN to within 2 %, heavy, 1 mA | 1.76 us | 2.58 us (ss_cold) | at most 3.0 us | wake |
+| Wake-up time | light, 10 uA | 1.75 us | 2.56 us (ss_cold; ff_hot not reached) | at most 3.0 us | wake_light |
+| Wake-up time | from 2.5 V, heavy, 1 mA | 2.01 us | 3.59 us (ss_cold, a miss) | at most 3.0 us | wake_precharged |
+| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.334 V | 3.334 V (tt; ff_hot and ss_cold from 3.0 V not reached) | at most 3.40 V | wake_precharged |
 | Undershoot | heavy, 0.5 to 10 mA in 100 ns | 180 mV | 195 mV (ff_hot) | at most 450 mV | load_step |
-| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 10.2 mV | 10.7 mV (ff_hot) | at most 60 mV (stretch) | line |
-| PSRR | 100 kHz, heavy, 3 mA | 44.3 dB | 40.7 dB (ff_hot) | at least 30 dB (stretch) | psrr |
+| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 10.3 mV | 10.7 mV (ff_hot) | at most 60 mV (stretch) | line |
+| PSRR | 100 kHz, heavy, 3 mA | 44.5 dB | 40.8 dB (ff_hot) | at least 30 dB (stretch) | psrr |
 | Ground current | light, no load | 17.8 uA | | at most 40 uA | iq |
 | Ground current | heavy, 0.5 mA | 122.6 uA | | at most 150 uA | iq |
 | Shutdown current | | | 0.30 uA (ff_hot) | at most 2 uA | shdn |
@@ -322,14 +322,13 @@ from an output pre-charged to 3.0 V.
 
 | Corner | Heavy wake-up, model / transistors | Light wake-up, model / transistors | Peak from 3.0 V, model against transistors |
 |---|---|---|---|
-| tt | 1.721 us / 1.773 us (2.95 %) | 1.706 us / 1.763 us (3.20 %) | -24.0 mV |
-| ss_cold | 2.368 us (7.95 %) | (7.93 %) | -3.4 mV |
-| ff_hot | 1.199 us (10.9 %) | 6.950 us / 1.306 us (432 %) | -5.4 mV |
+| tt | 1.704 / 1.758 us (3.09 %) | 1.689 / 1.750 us (3.46 %) | -24.0 mV |
+| ss_cold | 2.443 / 2.583 us (5.42 %) | 2.428 / 2.563 us (5.27 %) | -3.3 mV |
+| ff_hot | 1.332 / 1.361 us (2.07 %) | 6.934 / 1.321 us (425 %) | -5.6 mV |
 
-The limits are 15 % for both wake-ups and 50 mV for the peak. The tt column comes from `signoff sim
-signoff/insera.toml model --corner tt` on the working tree of commit a2f7594, the other two from
-the model bench of a `signoff run` of a2f7594 on a clean clone, which was stopped before its end.
-At ff_hot the model's light wake-up misses: after the preload's release the model's output rises to
+The limits are 15 % for both wake-ups and 50 mV for the peak. The figures come from the model bench
+of the `signoff run` of commit a1557be on a clean clone, which was stopped before its end. At
+ff_hot the model's light wake-up misses: after the preload's release the model's output rises to
 3.335 V and decays at the 10 uA load, while the transistors' stays inside the 2 % band. The row
 stands on the pending list.
 

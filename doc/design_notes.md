@@ -231,8 +231,11 @@ runs of the schematic at the corner named.
   switch of the heavy capacitor and read the whole 1.07 pF. It is now measured upwards (0.26 pF).
 - **The model at ff_hot before the soft start.** Without the soft start, FB was kicked to -0.43 V
   during the release surge at ff_hot, which kept the amplifier saturated longer than the model
-  allows, and the light-range wake-up disagreed by 188 %. With the soft start the same bench gives
-  9.1 % at ff_hot.
+  allows, and the light-range wake-up disagreed by 188 %. With the soft start, and before the
+  supervisor and the window comparator joined, the same bench gave 9.1 % at ff_hot. With every
+  block of this release it gives 425 % (the clean-clone run of a1557be): after the preload's
+  release the model's output rises to 3.335 V and takes 5 us more to settle at 10 uA, where the
+  transistors' stays in the band. It is on the pending list.
 
 ## Benches and tools
 
