@@ -178,9 +178,9 @@ whose circuits differ from a1557be's only by the soft start's series switch.
 | Parameter | Conditions | tt | Worst | Limit | Bench |
 |---|---|---|---|---|---|
 | Wake-up time | EN to within 2 %, heavy, 1 mA | 1.76 us | 2.58 us (ss_cold) | at most 3.0 us | wake |
-| Wake-up time | light, 10 uA | 1.75 us | 2.56 us (ss_cold; ff_hot not reached) | at most 3.0 us | wake_light |
+| Wake-up time | light, 10 uA | 1.75 us | 2.56 us (ss_cold; 1.32 us at ff_hot from a `signoff sim` of eaf5edc) | at most 3.0 us | wake_light |
 | Wake-up time | from 2.5 V, heavy, 1 mA | 2.01 us | 3.59 us (ss_cold, a miss) | at most 3.0 us | wake_precharged |
-| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.334 V | 3.334 V (tt; ff_hot and ss_cold from 3.0 V not reached) | at most 3.40 V | wake_precharged |
+| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.334 V | 3.334 V (tt; 3.306 V at ff_hot from a `signoff sim` of eaf5edc; ss_cold from 3.0 V not run) | at most 3.40 V | wake_precharged |
 | Undershoot | heavy, 0.5 to 10 mA in 100 ns | 180 mV | 195 mV (ff_hot) | at most 450 mV | load_step |
 | Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 10.3 mV | 10.7 mV (ff_hot) | at most 60 mV (stretch) | line |
 | PSRR | 100 kHz, heavy, 3 mA | 44.5 dB | 40.8 dB (ff_hot) | at least 30 dB (stretch) | psrr |
@@ -197,11 +197,11 @@ whose circuits differ from a1557be's only by the soft start's series switch.
 | Supervisor current | enabled | 1.26 to 2.54 uA | at most 3 uA | sup_check, three corners |
 | Supervisor current | BIAS_EN low | 52 nA (ff_hot) | at most 100 nA | sup_check |
 | VDD18 check | falling, rising, rising delay | 1.36 to 1.38 V, 1.51 to 1.54 V, 0.67 to 1.01 us | | sup_check, three corners |
-| Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.309 V (tt), 3.304 V (ss_cold) | at most 3.40 V | en_before_vin |
-| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.311 to 3.316 V (ss_cold), 3.321 to 3.378 V (ff_hot) | at most 3.40 V | sag |
+| Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.309 V (tt), 3.304 V (ss_cold), 3.305 V (ff_hot) | at most 3.40 V | en_before_vin |
+| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.314 to 3.327 V (tt), 3.311 to 3.316 V (ss_cold), 3.321 to 3.378 V (ff_hot) | at most 3.40 V | sag |
 | PG faults | EN before VIN, sags, VREF open | 0 | 0 | en_before_vin, sag, vref_open |
-| Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.300 V, then 3.296 V after the wake-up (tt) | at most 3.40 V | vdd18_dip |
-| Input current, VDD18 lost | 45 to 50 us after VDD18 fails, EN high | 0.18 uA (ff_hot) | at most 2 uA | vdd18_lost |
+| Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.300 V (tt), 3.299 V (ss_cold), 3.307 V (ff_hot); 3.293 to 3.296 V after the wake-up | at most 3.40 V | vdd18_dip |
+| Input current, VDD18 lost | 45 to 50 us after VDD18 fails, EN high | 0.02 uA (tt), 0.18 uA (ff_hot) | at most 2 uA | vdd18_lost |
 | Output clamp | VOUT 3.55 V | 29.4 mA (ss_cold) to 36.7 mA (tt) | | pgcomp_check, three corners (schematic) |
 | Upper trip | PGH against VREF, rising | 1.0 to 3.7 mV | | pgcomp_check, three corners (schematic) |
 
