@@ -199,15 +199,14 @@ whose circuits differ from a1557be's only by the soft start's series switch.
 | VDD18 check | falling, rising, rising delay | 1.36 to 1.38 V, 1.51 to 1.54 V, 0.67 to 1.01 us | | sup_check, three corners |
 | Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.309 V (tt), 3.304 V (ss_cold), 3.305 V (ff_hot) | at most 3.40 V | en_before_vin |
 | Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.314 to 3.327 V (tt), 3.311 to 3.316 V (ss_cold), 3.321 to 3.378 V (ff_hot) | at most 3.40 V | sag |
-| PG faults | EN before VIN, sags, VREF open, VREF ramp | 0 | 0 | en_before_vin, sag, vref_open, vref_ramp (ss_cold) |
+| PG faults | EN before VIN, sags, VREF open, VREF ramp | 0 | 0 | en_before_vin, sag, vref_open, vref_ramp |
 | Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.300 V (tt), 3.299 V (ss_cold), 3.307 V (ff_hot); 3.293 to 3.296 V after the wake-up | at most 3.40 V | vdd18_dip |
 | Input current, VDD18 lost | 45 to 50 us after VDD18 fails, EN high | 0.02 uA (tt), 0.18 uA (ff_hot) | at most 2 uA | vdd18_lost |
 | Output clamp | VOUT 3.55 V | 29.4 mA (ss_cold) to 36.7 mA (tt) | | pgcomp_check, three corners (schematic) |
 | Upper trip | PGH against VREF, rising | 1.0 to 3.7 mV | | pgcomp_check, three corners (schematic) |
 
-The PG faults of vref_ramp (VREF ramped over 50 us) are 0 at ss_cold; its runs at tt and ff_hot,
-about 20 CPU minutes each, had not ended when this release was written down. The sign-off run of
-the release judges them.
+The PG faults of vref_ramp (VREF ramped over 50 us, about 20 CPU minutes a corner) are 0 at all
+three corners, from `signoff sim` of e5bb18f's parent.
 
 ## Sequencer
 
