@@ -112,7 +112,7 @@ proc ring {x1 y1 x2 y2 bars diff contact} {
 # ROLES
 set dummy_p {D {VIN VIN short}}
 set dummy_n {D {VSS VSS short}}
-set pair [dict merge $dummy_p {A {FA TAIL FB} B {CX TAIL VREF}}]
+set pair {D {TAIL TAIL short} A {FA TAIL FB} B {CX TAIL VREF}}
 set tail [dict merge $dummy_p {T {ITAIL VIN ITAIL} M {TAIL VIN ITAIL}}]
 set load [dict merge $dummy_p {A {YA VIN XA} B {YB VIN XA}}]
 set pcas [dict merge $dummy_p {A {XA YA VCASP} B {OUT YB VCASP}}]
@@ -139,32 +139,42 @@ set n_top [expr {$y_ncas + 7.5}]
 set n_right [expr {$right_n + 1.5}]
 ring 0 $n_bottom $n_right $n_top [lrange $n_bars 0 end-1] mvpsd mvpsc
 
-# PMOS GROUP
-# Input pair in two rows, BAAB under ABBA. The load mirror is beside the lower row, the tail
-# mirror and the load cascodes beside the upper one.
+# PMOS GROUPS
+# The input pair sits in an n-well of its own, tied to TAIL, so no well junction couples VIN onto
+# TAIL and both inputs when the bootstrap supply is recharged. Its two rows are BAAB under ABBA.
+# The load mirror, the tail mirror and the load cascodes share the VIN well to its right, the load
+# mirror in the lower band, the tail and the cascodes in the upper one. The wells are 3 um apart,
+# beyond the spacing of two wells at different potentials.
 set lower_band {VIN {3.6 -3.6} YA 2.7 FA 1.8 TAIL 0 CX -1.8 YB -2.7 top {FB XA}}
 set upper_band {VIN {3.6 -3.6} ITAIL 2.7 FA 1.8 XA 0.9 TAIL 0 OUT -0.9 CX -1.8 YA -2.7 YB -4.5
     top {FB ITAIL VCASP}}
 set p_bottom [expr {$n_top + 4.0}]
-set y [expr {$p_bottom + 7.5}]
-set right_p [row ea_pair $left $y 10 2 DBAABD $lower_band $pair]
-set right_load [row ea_load [expr {$right_p + 1.0}] $y 10 4 DABBAABBAD $lower_band $load]
-set y [expr {$y + $band_pitch}]
-set right_p [row ea_pair $left $y 10 2 DABBAD $upper_band $pair]
-set right_p [row ea_tail [expr {$right_p + 1.0}] $y 8 2 DMTMD $upper_band $tail]
-set right_p [row ea_pcas [expr {$right_p + 1.0}] $y 10 1 DABBAABBAD $upper_band $pcas]
+set y_lower [expr {$p_bottom + 7.5}]
+set y_upper [expr {$y_lower + $band_pitch}]
+set p_top [expr {$y_upper + 7.5}]
+set p_bars [list [expr {$y_lower + $band_pitch / 2.0}]]
 
-set p_top [expr {$y + 7.5}]
+row ea_pair $left $y_lower 10 2 DBAABD $lower_band $pair
+set right_pair [row ea_pair $left $y_upper 10 2 DABBAD $upper_band $pair]
+set pair_right [expr {$right_pair + 1.5}]
+ring 0 $p_bottom $pair_right $p_top $p_bars mvnsd mvnsc
+rect nwell -1.0 [expr {$p_bottom - 1.0}] [expr {$pair_right + 1.0}] [expr {$p_top + 1.0}]
+
+set vin_left [expr {$pair_right + 5.0}]
+set right_load [row ea_load [expr {$vin_left + 2.0}] $y_lower 10 4 DABBAABBAD $lower_band $load]
+set right_p [row ea_tail [expr {$vin_left + 2.0}] $y_upper 8 2 DMTMD $upper_band $tail]
+set right_p [row ea_pcas [expr {$right_p + 1.0}] $y_upper 10 1 DABBAABBAD $upper_band $pcas]
 set p_right [expr {max($right_load, $right_p) + 1.5}]
-set p_bars [list [expr {$p_bottom + 7.5 + $band_pitch / 2.0}]]
-ring 0 $p_bottom $p_right $p_top $p_bars mvnsd mvnsc
-rect nwell -1.0 [expr {$p_bottom - 1.0}] [expr {$p_right + 1.0}] [expr {$p_top + 1.0}]
+ring $vin_left $p_bottom $p_right $p_top $p_bars mvnsd mvnsc
+rect nwell [expr {$vin_left - 1.0}] [expr {$p_bottom - 1.0}] [expr {$p_right + 1.0}] \
+    [expr {$p_top + 1.0}]
 
 # SPINES
-# Rails end on the left side of their rings. Every other net has a metal 3 spine, FB and VREF on
-# the left and the rest on the right, away from them.
+# Rails end on the left side of their rings: VSS on the NMOS ring, VIN on the VIN well's ring,
+# and TAIL also on the pair's ring. Every other net has a metal 3 spine, FB and VREF on the left
+# and the rest on the right, away from them.
 set top_edge [expr {$p_top + 2.0}]
-set spine [dict create VIN 0 VSS 0 FB -2.5 VREF -3.5]
+set spine [dict create VIN $vin_left VSS 0 FB -2.5 VREF -3.5]
 set x [expr {$n_right + 2.0}]
 foreach net {OUT VCASN CX FA XA YA YB TAIL ITAIL ISINK VCASP} {
     dict set spine $net $x
@@ -175,6 +185,10 @@ foreach net {OUT VCASN CX FA XA YA YB TAIL ITAIL ISINK VCASP} {
 set reach [dict create]
 dict for {key xs} $taps {
     lassign $key net y
+    if {$net eq "TAIL"} {
+        lappend xs 0
+        via1 0 $y vertical
+    }
     if {[dict exists $spine $net]} {
         set end [dict get $spine $net]
         lappend xs $end
@@ -201,7 +215,8 @@ dict for {net ys} $reach {
 set index 1
 foreach net {VIN VSS FB VREF OUT CX ITAIL ISINK VCASN VCASP} {
     if {$net eq "VIN"} {
-        box -0.115um [expr {$p_top - 3.0}]um 0.115um [expr {$p_top - 2.0}]um
+        box [expr {$vin_left - 0.115}]um [expr {$p_top - 3.0}]um [expr {$vin_left + 0.115}]um \
+            [expr {$p_top - 2.0}]um
         label VIN c metal1
     } elseif {$net eq "VSS"} {
         box -0.115um [expr {$n_top - 3.0}]um 0.115um [expr {$n_top - 2.0}]um

@@ -41,9 +41,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -180 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=FB}
-C {lab_pin.sym} 420 -150 0 1 {name=l11 lab=VIN}
+C {lab_pin.sym} 420 -150 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 -120 0 1 {name=l12 lab=FA}
-T {input pair 80 um2 each: 1.3 mV sigma; weak inversion for gm/I. L stays 2 because longer units slow the boosted ramp by their TAIL and FB capacitance. Body at VIN, so the well capacitance is not on TAIL, which must follow FB through the wake-up ramp} 330 -230 0 0 0.2 0.2 {}
+T {input pair 80 um2 each: 1.3 mV sigma; weak inversion for gm/I. L stays 2 because longer units slow the boosted ramp by their TAIL and FB capacitance. Body on TAIL in a well of its own: with the body on VIN, the well junctions carried a VIN recharge onto TAIL and both inputs} 330 -230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -150 0 0 {name=MIB W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,7 +51,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -180 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 580 -150 0 0 {name=l14 lab=VREF}
-C {lab_pin.sym} 620 -150 0 1 {name=l15 lab=VIN}
+C {lab_pin.sym} 620 -150 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 620 -120 0 1 {name=l16 lab=CX}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MSD W=80 L=10 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X

@@ -268,7 +268,7 @@ PNG files are made by `doc/layout_plots.py` (`make layout_plots`).
 
 | Block | Area | Matching |
 |---|---|---|
-| insera_ea | 11,160 um2 | input pair in two rows ABBA over BAAB, load, tail and sink mirrors interdigitated, dummies at every row end, PMOS and NMOS guard rings |
+| insera_ea | 11,160 um2 | input pair in two rows ABBA over BAAB, in its own well on TAIL, load, tail and sink mirrors interdigitated, dummies at every row end, guard rings |
 | insera_buf | 3,770 um2 | follower mirror in one row, dummy A B B A dummy, follower in its own well on DRV |
 | insera_cc | 4,340 um2 | eight 11 x 11 um MIM units ringed by 16 dummies, bottom plates on VOUT |
 | insera_div | 2,550 um2 | 110 units in three rows with end dummies, each leg centred on the array's centre unit |

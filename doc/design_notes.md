@@ -145,6 +145,17 @@ runs of the schematic at the corner named.
   buffer, tt), and 3.315 to 3.332 V over the three corners. The loop is unchanged in AC (VIN and
   VSS are both AC ground), and the line excursion fell from 19.3 to 10.4 mV and PSRR at 100 kHz
   rose from 39.3 to 49.2 dB (ss_cold) as a side effect.
+- **Recharge coupled onto the amplifier inputs.** With C1 on VIN, a sag to 3.35 V at 1 mA
+  recharged in 0.2 us still peaked at 3.404 V at ff_hot (the blocks extracted). The input pair's
+  body was VIN, so its source and well junctions pulled TAIL up with VIN (2.37 to 2.86 V on the
+  schematic), and TAIL coupled through each device's Cgs into FB and REF. FB, with a third of the
+  capacitance of REF, rose about 40 mV further, so the amplifier shut the pass device, the upper
+  power-good comparator saw PGH high and its clamp took the output to 3.04 V, and the loop
+  overshot on the way back. The pair now sits in an n-well of its own on TAIL. TAIL then stays
+  within 60 mV through the recharge and the same case peaks at 3.353 V (`signoff sim sag`,
+  ff_hot, vsag 3.35). The wake-up (2.56 us at ss_cold) and the loop margins (61.4 deg light and
+  62.1 deg heavy at worst) still hold, from `signoff sim wake, loop_light, loop_heavy` at the
+  three corners.
 - **Floating C1B plate in the light range (checked, not mended).** The plate floats while
   RANGE_HI is low, with the old NMOS switch to VSS as with the PMOS switch to VIN, so the charge it
   brings back at the next hand-over to heavy depends on how far the amplifier output has moved
