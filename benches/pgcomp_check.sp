@@ -29,7 +29,7 @@ rpgh pgh_src pgh 280k
 vout vout 0 3.3
 
 * COMPARATOR AND ITS LOAD
-xcmp vin_cmp 0 vref pgt pgh ib vout y insera_pgcomp
+xcmp vin_cmp 0 vref pgt pgh ib vout y vin_cmp insera_pgcomp
 xload vin vdd18 0 y pg insera_lsdn
 cpg pg 0 10f
 
@@ -42,7 +42,7 @@ vpgh_off pgh_off_src 0 1.25
 rpgh_off pgh_off_src pgh_off 280k
 vout_off vout_off_src 0 3.6
 vm_clamp_off vout_off_src vout_off 0
-xoff vin_off 0 vref pgt_off pgh_off ib_off vout_off y_off insera_pgcomp
+xoff vin_off 0 vref pgt_off pgh_off ib_off vout_off y_off 0 insera_pgcomp
 xload_off vin vdd18 0 y_off pg_off insera_lsdn
 
 * UPPER THRESHOLD
@@ -54,7 +54,7 @@ vpgt_up pgt_up_src 0 1.3
 rpgt_up pgt_up_src pgt_up 450k
 vpgh_up pgh_up_src 0 pwl(0 1.17 20u 1.17 140u 1.23 160u 1.23 280u 1.17)
 rpgh_up pgh_up_src pgh_up 280k
-xup vin 0 vref_up pgt_up pgh_up ib_up vout y_up insera_pgcomp
+xup vin 0 vref_up pgt_up pgh_up ib_up vout y_up vin insera_pgcomp
 xload_up vin vdd18 0 y_up pg_up insera_lsdn
 
 * CLAMP
@@ -68,14 +68,14 @@ ccl vcl 0 2n
 ipush 0 vcl pwl(0 0 20u 0 20.1u 2m 40u 2m 40.1u 10m 60u 10m 60.1u 0)
 vm_cl vcl vcl_pin 0
 xdiv_cl vcl fb_cl pgt_cl pgh_cl 0 bias_en insera_div
-xcl vin 0 vref_up pgt_cl pgh_cl ib_cl vcl_pin y_cl insera_pgcomp
+xcl vin 0 vref_up pgt_cl pgh_cl ib_cl vcl_pin y_cl vin insera_pgcomp
 xbs_win ib_win bias_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vwin vwin 0 3.3
 vm_win vwin vwin_pin 0
 xrt_win vwin pgt_win 0 sky130_fd_pr__res_high_po w=0.35 l=696.8
 xrm_win pgt_win pgh_win 0 sky130_fd_pr__res_high_po w=0.35 l=52
 xrb_win pgh_win 0 0 sky130_fd_pr__res_high_po w=0.35 l=395.2
-xwin vin 0 vref_up pgt_win pgh_win ib_win vwin_pin y_win insera_pgcomp
+xwin vin 0 vref_up pgt_win pgh_win ib_win vwin_pin y_win vin insera_pgcomp
 
 * CLAMP WHILE THE BIAS STARTS
 * The output pin held at 3.3 V, as on a wake-up from a charged output, and the bias sink started
@@ -85,7 +85,7 @@ xbd_st bias_gate_st bias_gate_st 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.5
 xbs_st ib_st bias_gate_st 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vm_st vwin vst_pin 0
 xdiv_st vwin fb_st pgt_st pgh_st 0 bias_en insera_div
-xst vin 0 vref_up pgt_st pgh_st ib_st vst_pin y_st insera_pgcomp
+xst vin 0 vref_up pgt_st pgh_st ib_st vst_pin y_st vin insera_pgcomp
 
 .ic v(vcl)=3.6
 .tran 10n 700u 0 50n

@@ -30,7 +30,7 @@ rbot pgt 0 420k
 rtop_h vout_low pgh 790k
 rbot_h pgh 0 410k
 vout vout_low 0 0
-xcmp vin 0 vref pgt pgh icmp vout_low pgcmp_h insera_pgcomp
+xcmp vin 0 vref pgt pgh icmp vout_low pgcmp_h vin insera_pgcomp
 xls_pg vin vdd18 0 pgcmp_h pgcmp insera_lsdn
 cpg pgcmp 0 10f
 

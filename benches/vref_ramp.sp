@@ -25,7 +25,7 @@ xload vout 0 set load_sink
 .control
 set num_threads=1
 save v(vout) v(pg) v(vdd18) v(vref)
-tran 5n 56u
+tran 20n 56u
 * The set output follows VREF, so PG is judged against 2.75 VREF.
 let pg_share = v(pg) / v(vdd18)
 let vset = 3.3 * v(vref) / 1.2

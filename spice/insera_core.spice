@@ -5,7 +5,7 @@
 + SEG0 SEG1 SEG2 SEG3 SEG4 PRELOAD PGCMP SUP_OK
 xreg VIN VSS VOUT VREF PGATE PGATE PGT ICMP BIAS_EN_H BOOST_H RANGE_HI_H GATE_EN_H
 + SEG0_H SEG1_H SEG2_H SEG3_H SEG4_H PRELOAD_H PGH insera_reg
-xcmp VIN VSS VREF PGT PGH ICMP VOUT PGCMP_H insera_pgcomp
+xcmp VIN VSS VREF PGT PGH ICMP VOUT PGCMP_H BIAS_EN_H insera_pgcomp
 xsup VIN VSS VREF VDD18 BIAS_EN_H SUP_OK_H HOLD insera_sup
 
 * UP SHIFTERS

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -480 0 0 {name=p5 lab=PGH}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=IB}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=VOUT}
 C {opin.sym} -400 -390 0 0 {name=p8 lab=Y}
+C {ipin.sym} -400 -360 0 0 {name=p9 lab=BIAS_EN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -500 0 0 {name=MPB W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -637,3 +638,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2500 0 0 {name=CLG W=16 L=16 MF=1 model=c
 C {lab_pin.sym} 2400 2470 0 1 {name=l355 lab=LG}
 C {lab_pin.sym} 2400 2530 0 1 {name=l356 lab=VIN}
 T {0.5 pF} 2510 2460 0 0 0.2 0.2 {}
+T {TAIL KEEPERS} 4200 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 -500 0 0 {name=MKT W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4320 -530 0 1 {name=lk0s lab=VOUT}
+C {lab_pin.sym} 4280 -500 0 0 {name=lk0g lab=BIAS_EN}
+C {lab_pin.sym} 4320 -500 0 1 {name=lk0b lab=VIN}
+C {lab_pin.sym} 4320 -470 0 1 {name=lk0d lab=TAIL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 -250 0 0 {name=MKH W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4320 -280 0 1 {name=lk1s lab=VOUT}
+C {lab_pin.sym} 4280 -250 0 0 {name=lk1g lab=BIAS_EN}
+C {lab_pin.sym} 4320 -250 0 1 {name=lk1b lab=VIN}
+C {lab_pin.sym} 4320 -220 0 1 {name=lk1d lab=TAILH}
+T {on in shutdown: each tail waits on a charged output and comes down through its pair at enable, rather than climbing on the tail current while the pair's gate capacitance pulls PGT and PGH; an empty output gives no current} 4400 -560 0 0 0.2 0.2 {}

@@ -32,5 +32,8 @@ T {VOUT} 55 -56 0 1 0.2 0.2 {}
 L 4 60 -30 80 -30 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=Y dir=out}
 T {Y} 55 -36 0 1 0.2 0.2 {}
+L 4 60 -10 80 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=BIAS_EN dir=in}
+T {BIAS_EN} 55 -16 0 1 0.2 0.2 {}
 T {@symname} -50 -100 0 0 0.25 0.25 {}
 T {@name} -50 75 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ vin vin 0 {vdd}
 xref vref 0 reference
 xbias vin 0 vin vin 0 isns itail isink ifol icmp vcasn vcasp insera_bias
 xdiv vout fb pgt pgh 0 vin insera_div
-xcmp vin 0 vref pgt pgh icmp vout y insera_pgcomp
+xcmp vin 0 vref pgt pgh icmp vout y vin insera_pgcomp
 
 * LOADS OF THE BIAS
 xpt itail itail vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -132,11 +132,21 @@ runs of the schematic at the corner named.
      slew-limited, and wake-up moved from 1.17 to 1.40 us at ff_hot and from 2.42 to 2.40 us at
      ss_cold. Kept.
   The soft start first tied the resistor to VREF, which then carried 6 uA into the discharged
-  capacitor whenever the gate was tied, in shutdown too. A series switch now opens it. A
-  wake-up from 2.5 V at ss_cold still takes 3.58 us: the amplifier needs about 0.85 us there to
-  pull the gate off VIN after the reference has passed FB. Holding the soft start at FB instead of
-  VSS, so that the reference starts at the output's level, gave 3.59 us at ss_cold and a 3.540 V
-  peak at ff_hot from 3.0 V, and was not kept (pending).
+  capacitor whenever the gate was tied, in shutdown too. A series switch now opens it. The
+  wake-up from a charged output at ss_cold was still too slow, for the reason in the next note.
+- **Power-good comparator tails after a charged output.** From a 3.0 V pre-charged output the
+  wake-up took 3.85 us at ss_cold. In shutdown the divider is open at its bottom, so PGT and PGH
+  sit on the output, and the comparator tails float near 0.8 V. When BIAS_EN closed the divider
+  the taps fell by about 1.8 V and dragged the tails, whose wells carry the input pairs' bodies,
+  to -0.25 V. The 0.7 uA tail current then took about 2 us to lift them back to 2.4 V, and the
+  gate-to-body capacitance of the 100 um2 input device carried some 200 nA into PGT all that
+  time. FB read 6 % above 4/11 of VOUT, so the loop held the output near 3.1 V until the tails
+  arrived. Each tail now has a keeper from VOUT (W 0.42 L 4), on while BIAS_EN is low, so on a
+  charged output the tail waits above its operating point and comes down through the pair at
+  enable. An empty output gives it nothing, so the shutdown current is unchanged. The case takes
+  2.40 us at ss_cold, with a 3.314 V peak (`signoff sim wake_precharged`, ss_cold and ff_hot,
+  2.5 and 3.0 V). On a copy of the run, a divider closed in shutdown gave 3.35 us alone and
+  2.59 us with the keepers, and was not kept.
 - **Overshoot after a fast recharge of VIN.** A sag to 3.35 V at 1 mA recharged in 0.2 us gave
   3.556 V at tt (static controls, extracted buffer). C1 sat between the amplifier output and VSS,
   so the gate stayed where it was while VIN stepped up 1.65 V, and the pass device's Vsg rose with
