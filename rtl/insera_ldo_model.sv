@@ -40,7 +40,8 @@ module insera_ldo_model (
   real T_HOLD           = 0.223e-6;  // gate release to the amplifier output leaving VIN
   real T_SOFT           = 0.2e-6;    // time constant of the reference's soft start
   real C1_HEAVY         = 1.24e-12;  // amplifier output node
-  real C1_LIGHT         = 0.407e-12;
+  real C1_LIGHT         = 0.314e-12; // the same with the heavy part's bottom plate floating
+  real V_PLATE          = 0.527;     // floating plate above VIN where its switch's drain junction conducts
   real C_CC             = 2.10e-12;  // Cc, output to the amplifier's folding node
   real V_TOP            = 0.101;     // closest the released amplifier output comes to VIN
   real V_SHIFT          = 0.891;     // follower, pass gate above the amplifier output
@@ -125,6 +126,7 @@ module insera_ldo_model (
       "T_SOFT":           T_SOFT           = value;
       "C1_HEAVY":         C1_HEAVY         = value;
       "C1_LIGHT":         C1_LIGHT         = value;
+      "V_PLATE":          V_PLATE          = value;
       "C_CC":             C_CC             = value;
       "V_TOP":            V_TOP            = value;
       "V_SHIFT":          V_SHIFT          = value;
@@ -197,13 +199,18 @@ module insera_ldo_model (
   // pulls it down at once, and lets it up only at its bias current over the gate capacitance. The
   // pass current follows the table for the enabled width, bounded in dropout by the on-resistance.
   // A soft start, where there is one, raises the reference from VSS once the gate is released.
+  // In the light range the bottom plate of C1's heavy part floats from VIN and follows the amplifier
+  // output, so C1 is the light value until the plate reaches V_PLATE above VIN. The junction then
+  // holds it there and the whole heavy C1 counts. The hand-over to heavy returns the plate to VIN,
+  // which kicks the amplifier output by the heavy part's share of the plate's step.
   real v_out = 0.0;          // output capacitor voltage
   real v_last = 0.0;         // output one step earlier
   real drive_ea = 0.0;       // VIN minus the amplifier output
   real drive = 0.0;          // VIN minus the pass gate
+  real plate = 0.0;          // VIN minus the floating bottom plate of C1
   real i_pass = 0.0;
   real i_drawn, i_clamp, i_tail, i_sink, i_follower, i_amp, i_sense, saturated, g_on, v_target;
-  real c1, c_gate, width_um, drive_follow, drive_floor, reference_share;
+  real charge, plate_room, drive_last, c_gate, width_um, drive_follow, drive_floor, reference_share;
   real t_bias_on = 0.0;      // time since bias_en rose
   real t_released = 0.0;     // time since the gate was released with the bias up
   real t_low = 0.0;          // time the lower comparator's input has disagreed with its output
@@ -259,7 +266,6 @@ module insera_ldo_model (
       i_follower = (range_hi ? I_FOL_HEAVY : I_FOL_LIGHT) + TRACK_FOL * i_sense;
     end
     saturated = SAT_TAIL * i_tail < SAT_SINK * i_sink ? SAT_TAIL * i_tail : SAT_SINK * i_sink;
-    c1        = range_hi ? C1_HEAVY : C1_LIGHT;
     width_um  = segment_width(seg_en);
     c_gate    = C_GATE * (width_um > 0.0 ? width_um : 125.0);
 
@@ -271,10 +277,18 @@ module insera_ldo_model (
     // release, and the gate is tied off until then.
     if (t_released > T_HOLD) begin
       i_amp       = saturated * $tanh(FEEDBACK * (v_target - v_out) / V_LIN);
-      drive_ea    = drive_ea + (i_amp * DT - C_CC * (v_out - v_last)) / c1;
+      charge      = i_amp * DT - C_CC * (v_out - v_last);
+      plate_room  = -V_PLATE - plate;
+      drive_last  = drive_ea;
+      if (range_hi) drive_ea = drive_ea - (1.0 - C1_LIGHT / C1_HEAVY) * plate + charge / C1_HEAVY;
+      else if (charge / C1_LIGHT >= plate_room) drive_ea = drive_ea + charge / C1_LIGHT;
+      else drive_ea = drive_ea + plate_room + (charge - plate_room * C1_LIGHT) / C1_HEAVY;
       drive_floor = VIN - V_GATE_MIN;
       if (drive_ea < V_TOP) drive_ea = V_TOP;
       if (drive_ea > drive_floor + V_SHIFT) drive_ea = drive_floor + V_SHIFT;
+      if (range_hi) plate = 0.0;
+      else if (plate + drive_ea - drive_last > -V_PLATE) plate = plate + drive_ea - drive_last;
+      else plate = -V_PLATE;
       drive_follow = positive(drive_ea - V_SHIFT);
       if (drive_follow >= drive) drive = drive_follow;
       else if (drive - drive_follow > i_follower * DT / c_gate) drive = drive - i_follower * DT / c_gate;
@@ -282,6 +296,7 @@ module insera_ldo_model (
     end else begin
       drive_ea = 0.0;
       drive    = 0.0;
+      plate    = 0.0;
     end
 
     // Pass device, bounded by dropout

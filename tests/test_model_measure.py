@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -8,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "mod
 from measure import peak, peak_error_mv, read_wave, wake_error, wake_time  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+MODEL_BENCH = os.path.join(os.path.dirname(__file__), "..", "benches", "model", "model.py")
 
 
 def ramp(t_start, slope, final, step=1e-9, stop=12e-6):
@@ -173,6 +175,27 @@ class ReadWave(unittest.TestCase):
         with self.assertRaises(ValueError):
             read_wave(handle.name)
         os.unlink(handle.name)
+
+
+class BenchCommand(unittest.TestCase):
+    def run_bench(self, *arguments):
+        environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        return subprocess.run([sys.executable, MODEL_BENCH, *arguments], env=environment, capture_output=True,
+                              text=True)
+
+    def test_without_signoff_fails(self):
+        # Both forms must stop before any run when signoff has not set the corner
+        for arguments in ((), ("--model-only",)):
+            result = self.run_bench(*arguments)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("SIGNOFF_DIR", result.stderr)
+
+    def test_unknown_option_fails(self):
+        # A shortened option is refused too, rather than taken for --model-only
+        for option in ("--model", "--transistors-only"):
+            result = self.run_bench(option)
+            self.assertEqual(result.returncode, 2)
+            self.assertIn("unrecognized arguments", result.stderr)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs, model parameters, the model in Icarus and the transistor wake-ups."""
 
+import argparse
 import math
 import os
 import re
@@ -126,7 +127,8 @@ def parameters(env):
 
     runs = {name: simulate(BENCH / f"{name}.sp", env, wanted=wanted) for name, wanted in decks.items()}
     found = figures(runs.pop("currents"))
-    buf = simulate(BENCH / "buf.sp", env, {"i_fol": found["i_fol_heavy"]}, ("c1_heavy", "c1_light", "v_shift", "cc"))
+    buf = simulate(BENCH / "buf.sp", env, {"i_fol": found["i_fol_heavy"]},
+                   ("c1_heavy", "c1_light", "v_plate", "v_shift", "cc"))
     for run in (*runs.values(), buf):
         found.update(figures(run))
 
@@ -160,6 +162,7 @@ def parameters(env):
         "T_SOFT": found["t_soft"],
         "C1_HEAVY": c1_heavy,
         "C1_LIGHT": c1_light,
+        "V_PLATE": found["v_plate"],
         "C_CC": found["cc"],
         "V_TOP": found["v_top"],
         "V_SHIFT": found["v_shift"],
@@ -212,14 +215,21 @@ def model_run(env, values, name, vin, range_value, load, v_start, stop):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__, allow_abbrev=False)
+    parser.add_argument("--model-only", action="store_true",
+                        help="block runs and the model alone, without the transistor wake-ups")
+    arguments = parser.parse_args()
+
     env = environment()
     vin = env["SIGNOFF_VDD"]
     values = parameters(env)
-    circuits = {
-        "wake_light": simulate(BENCH / "wake_light.sp", env, wanted=("t_wake_light",)),
-        "wake": simulate(BENCH / "wake.sp", env, wanted=("t_wake",)),
-        "precharged": simulate(BENCH / "precharged.sp", env, wanted=("v_peak",)),
-    }
+    circuits = {}
+    if not arguments.model_only:
+        circuits = {
+            "wake_light": simulate(BENCH / "wake_light.sp", env, wanted=("t_wake_light",)),
+            "wake": simulate(BENCH / "wake.sp", env, wanted=("t_wake",)),
+            "precharged": simulate(BENCH / "precharged.sp", env, wanted=("v_peak",)),
+        }
     try:
         times, vout = model_run(env, values, "wake", vin, 1, 1e-3, 0.0, 6e-6)
         t_model = wake_time(times, vout, T_ENABLE, 5e-6, 6e-6) * 1e6
@@ -229,19 +239,22 @@ def main():
         peak_model = peak(times, vout, 1e-6, 12e-6)
     except ValueError as error:
         fail(str(error))
-    t_circuit = figures(circuits["wake"])["t_wake"]
-    t_light_circuit = figures(circuits["wake_light"])["t_wake_light"]
-    peak_circuit = figures(circuits["precharged"])["v_peak"]
 
     for name, value in values.items():
         print(f"parameter {name} {value:.4e}")
     print(f"t_wake_model = {t_model:.4f}")
+    print(f"t_wake_light_model = {t_light_model:.4f}")
+    print(f"peak_precharged_model = {peak_model:.4f}")
+    if arguments.model_only:
+        return
+
+    t_circuit = figures(circuits["wake"])["t_wake"]
+    t_light_circuit = figures(circuits["wake_light"])["t_wake_light"]
+    peak_circuit = figures(circuits["precharged"])["v_peak"]
     print(f"t_wake_circuit = {t_circuit:.4f}")
     print(f"wake_err = {wake_error(t_model, t_circuit):.3f}")
-    print(f"t_wake_light_model = {t_light_model:.4f}")
     print(f"t_wake_light_circuit = {t_light_circuit:.4f}")
     print(f"wake_light_err = {wake_error(t_light_model, t_light_circuit):.3f}")
-    print(f"peak_precharged_model = {peak_model:.4f}")
     print(f"peak_precharged_circuit = {peak_circuit:.4f}")
     print(f"peak_precharged_err_mv = {peak_error_mv(peak_model, peak_circuit):.1f}")
 
