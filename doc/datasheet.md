@@ -290,6 +290,8 @@ the level of its circuit:
   the folding sink, both following the sensed load, with boost;
 - the amplifier output node (C1 of each range), with Cc feeding the output's slew back into it, and
   the amplifier output held at VIN for a measured time after the gate release;
+- in the light range, the floating bottom plate of C1's heavy part, which follows a falling
+  amplifier output and is held above VIN by the drain junction of its open switch on a rising one;
 - the follower, which pulls the gate down at once but up only at its bias current over the gate
   capacitance of the enabled width;
 - the pass current from a measured table per um of enabled width, limited in dropout;
@@ -316,21 +318,27 @@ pass, window, sup, soft and buf) and writes such a file in build/signoff/insera/
 model_wake/params.txt. The model prints how many parameters it read, and stops on an unknown name.
 The output pull-down in shutdown is not measured and holds its design value (2 kOhm).
 
+The model's own wake-up time (heavy, 1 mA, at most 3 us) is judged on a second bench, model_time,
+which runs the same script with `--model-only`: the block decks and the model, without the
+transistor wake-ups. It takes about 1.5 minutes a corner instead of about 6.
+
 The model is compared with three transistor runs of the whole circuit at each corner: the wake
 bench's wake-up (heavy, 1 mA), the wake_light bench's (light, 10 uA) and a heavy wake-up at 1 mA
 from an output pre-charged to 3.0 V.
 
 | Corner | Heavy wake-up, model / transistors | Light wake-up, model / transistors | Peak from 3.0 V, model against transistors |
 |---|---|---|---|
-| tt | 1.704 / 1.758 us (3.09 %) | 1.689 / 1.750 us (3.46 %) | -24.0 mV |
-| ss_cold | 2.443 / 2.583 us (5.42 %) | 2.428 / 2.563 us (5.27 %) | -3.3 mV |
-| ff_hot | 1.332 / 1.361 us (2.07 %) | 6.934 / 1.321 us (425 %) | -5.6 mV |
+| tt | 1.691 / 1.758 us (3.83 %) | 1.685 / 1.748 us (3.61 %) | -27.1 mV |
+| ss_cold | 2.367 / 2.563 us (7.68 %) | 2.359 / 2.545 us (7.29 %) | -4.2 mV |
+| ff_hot | 1.264 / 1.341 us (5.72 %) | 1.219 / 1.321 us (7.68 %) | -7.3 mV |
 
-The limits are 15 % for both wake-ups and 50 mV for the peak. The figures come from the model bench
-of the `signoff run` of commit a1557be on a clean clone, which was stopped before its end. At
-ff_hot the model's light wake-up misses: after the preload's release the model's output rises to
-3.335 V and decays at the 10 uA load, while the transistors' stays inside the 2 % band. The row
-stands on the pending list.
+The limits are 15 % for both wake-ups and 50 mV for the peak. The figures come from
+`signoff sim signoff/insera.toml model --corner tt,ss_cold,ff_hot` of commit 49db2c3. The goal of
+5 % is not met at ss_cold and ff_hot. The light wake-up is decided by its heavy first part, which
+the model ends early by as much as the heavy wake-up. After the preload's release at ff_hot the
+transistors' output rises to 3.341 V and the model's to 3.309 V, both inside the band. Most of
+the difference comes from the follower, whose level shift drops from 0.72 to 0.61 V when its
+current falls to the light value at the hand-over, where the model keeps the heavy range's shift.
 
 The model does not cover line transients or PSRR, noise, or temperature within a run.
 

@@ -239,14 +239,33 @@ runs of the schematic at the corner named.
   ramped the model at 4.2 V/us against 5.1 V/us (tt) and 7 against 12 V/us (ff_hot). The current
   is now the smaller of tail and sink, with the sinks following the load.
 - **C1 of the light range in the model's block run.** Measured downwards it forward-biased the open
-  switch of the heavy capacitor and read the whole 1.07 pF. It is now measured upwards (0.26 pF).
+  switch of the heavy capacitor and read the whole 1.07 pF. It was then measured upwards (0.26 pF
+  in that design), until C1 moved to VIN (see the floating plate below).
 - **The model at ff_hot before the soft start.** Without the soft start, FB was kicked to -0.43 V
   during the release surge at ff_hot, which kept the amplifier saturated longer than the model
   allows, and the light-range wake-up disagreed by 188 %. With the soft start, and before the
-  supervisor and the window comparator joined, the same bench gave 9.1 % at ff_hot. With every
-  block of this release it gives 425 % (the clean-clone run of a1557be): after the preload's
-  release the model's output rises to 3.335 V and takes 5 us more to settle at 10 uA, where the
-  transistors' stays in the band. It is on the pending list.
+  supervisor and the window comparator joined, the same bench gave 9.1 % at ff_hot.
+- **Floating plate of C1 in the light range.** With every block of this release the model's light
+  wake-up at ff_hot disagreed by 425 % (the clean-clone run of a1557be). A run of the wake_light
+  circuit with its internal nodes saved showed that nothing holds the transistors' output down
+  after the preload's release: it rises to 3.341 V, the model's to 3.334 V. The transistors' loop
+  catches the following fall at 18.5 us (3.282 V) and the model's only after 20 us, so the model's
+  final value, the average from 18 to 20 us, was 16 mV lower and its own peak lay outside its band.
+  The bottom plate of C1's heavy part floats in the light range. A rising amplifier output lifts it
+  until the drain junction of its open switch conducts (0.33 V above VIN at ff_hot), and from there
+  the whole C1 counts. A falling output takes the plate along, so only about 0.32 pF counts and the
+  gate drive comes back three times faster. The buf deck charged its light copy upwards from an
+  operating point with the plate at VIN, so it read the whole C1 (0.96 pF at tt and at ff_hot) for
+  both directions. The deck now hands the light copy over from heavy, as the sequencer does, and
+  measures C1 on a falling output and the plate's level on a rising one, both at 0.1 uA. The model
+  follows the plate, and the light wake-up agrees within 7.7 % at every corner.
+- **Follower shift in the light range (not kept).** After the fix above the model's output still
+  rises 32 mV less than the transistors' after the preload's release at ff_hot. At the hand-over the
+  follower's current falls to its light value and its level shift from 0.72 to 0.61 V, so the
+  transistors' gate drive is about 0.1 V higher when the preload leaves. A shift that follows the
+  logarithm of the follower current (63 mV per e-fold, read from the transistor run) raised the
+  model's peak to 3.328 V, but moved the heavy wake-up at ff_hot from 1.264 to 1.216 us (1.341 us
+  on transistors) and the light one to 1.204 us, so it was left out.
 
 ## Benches and tools
 
@@ -317,6 +336,11 @@ runs of the schematic at the corner named.
   sequencer counted that edge, which is the shortest wake-up an asynchronous EN can get. EN now
   rises 4 ns after an edge, which it misses, so the wake-up waits a tick longer (about 0.12 us) as
   the slowest phase does. The model's testbench uses the same phase.
+- **Fault reran the whole model bench.** The boost fault reruns the row on the model's own wake-up
+  time at every corner, and that row read the model bench, which also runs three whole-circuit
+  wake-ups (about 6 minutes a corner). The row now reads model_time, the same script with
+  `--model-only`, which runs the block decks and the model alone (about 1.5 minutes a corner).
+  The fault still fails the row, with 3.71 us at ss_cold.
 - **Model parameters not read.** Icarus's `$fscanf` leaves a `string` variable empty, so no name
   matched, vvp printed an operand-width error and still exited 0, and the model ran with its typical
   values at every corner. Names are now read into a vector, the model prints how many parameters it
