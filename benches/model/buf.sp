@@ -5,8 +5,9 @@ vin vin 0 {vdd}
 ron vin on 1k
 
 * C1, HEAVY AND LIGHT
-* The amplifier output moved by 1 uA over 1 V, the follower biased at the heavy range's current (i_fol,
-* from the currents run) and loaded by every pass segment with the output at 3.3 V.
+* The heavy range's amplifier output moved by 1 uA over 1 V. In both copies the follower is biased at
+* the heavy range's current (i_fol, from the currents run) and loaded by every pass segment with the
+* output at 3.3 V.
 .subckt buf_loaded VIN VSS OUT DRV RANGE_HI i_fol=16u
 xbuf VIN VSS OUT DRV IFOL VIN RANGE_HI insera_buf
 ifol IFOL VSS {i_fol}
