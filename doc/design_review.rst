@@ -92,8 +92,10 @@ Each fault found is listed with the fix taken and the row or run of this project
      - The amplifier output leaves VIN at the boosted slew and passes the pass device's threshold
        at that rate, so the gate undershoots before the inner loop can stop it. The amplifier's
        reference now passes a soft start (``insera_ss``), and the loop meets a charged output
-       closed. The row's limit is now 3.40 V, from 2.5 V and from 3.0 V. The wake-up time from
-       2.5 V misses at ss_cold (3.58 us) and is on the pending list.
+       closed. The row's limit is now 3.40 V, from 2.5 V and from 3.0 V. The wake-up time at
+       ss_cold (3.85 us from 3.0 V) then came from the power-good comparators, whose tails
+       climbed back from below VSS after the divider closed and pulled PGT through the input
+       pair; a keeper from VOUT holds each tail up in shutdown, and the case takes 2.40 us.
      - Own rows ``wake_precharged`` and ``wake_precharged_peak`` (2.5 and 3.0 V, every corner)
    * - R3 case 3. The power-good comparator's output is high for 0.34 us while its bias starts,
        hidden only by the sequencer's timing.
@@ -154,9 +156,10 @@ Each fault found is listed with the fix taken and the row or run of this project
      - high
      - The model now describes the amplifier's saturated output current, C1 and Cc, the follower's
        one-sided slew, the pass device's measured characteristic, the preload and the soft start,
-       so the light wake-up's heavy loop and the preload release follow from them.
-     - Own rows ``model_wakeup_light`` and ``model_precharged_peak`` (every corner). The light
-       wake-up misses at ff_hot (pending).
+       so the light wake-up's heavy loop and the preload release follow from them. In the light
+       range the bottom plate of the heavy part of C1 floats, so the whole C1 loads a rising
+       amplifier output and a third of it a falling one; the model takes both from a block run.
+     - Own rows ``model_wakeup_light`` and ``model_precharged_peak`` (every corner)
    * - R4 case 5. The sequencer's registers reset only while EN is low, and On never rewrites the
        segment word, so an upset or a VDD18 start with EN high can leave a stuck configuration.
      - medium

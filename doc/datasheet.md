@@ -328,12 +328,12 @@ from an output pre-charged to 3.0 V.
 
 | Corner | Heavy wake-up, model / transistors | Light wake-up, model / transistors | Peak from 3.0 V, model against transistors |
 |---|---|---|---|
-| tt | 1.691 / 1.758 us (3.83 %) | 1.685 / 1.748 us (3.61 %) | -27.1 mV |
-| ss_cold | 2.367 / 2.563 us (7.68 %) | 2.359 / 2.545 us (7.29 %) | -4.2 mV |
-| ff_hot | 1.264 / 1.341 us (5.72 %) | 1.219 / 1.321 us (7.68 %) | -7.3 mV |
+| tt | 1.691 / 1.758 us (3.83 %) | 1.685 / 1.748 us (3.61 %) | -18.2 mV |
+| ss_cold | 2.367 / 2.515 us (5.90 %) | 2.359 / 2.492 us (5.32 %) | -8.7 mV |
+| ff_hot | 1.264 / 1.341 us (5.72 %) | 1.219 / 1.321 us (7.68 %) | -6.1 mV |
 
 The limits are 15 % for both wake-ups and 50 mV for the peak. The figures come from
-`signoff sim signoff/insera.toml model --corner tt,ss_cold,ff_hot` of commit 49db2c3. The goal of
+`signoff sim signoff/insera.toml model model_time --corner tt,ss_cold,ff_hot` of commit 50a5cff. The goal of
 5 % is not met at ss_cold and ff_hot. The light wake-up is decided by its heavy first part, which
 the model ends early by as much as the heavy wake-up. After the preload's release at ff_hot the
 transistors' output rises to 3.341 V and the model's to 3.309 V, both inside the band. Most of
