@@ -17,7 +17,7 @@ il vout 0 pwl(0 0.5m 20u 0.5m 20.1u 10m 35u 10m 35.1u 0.5m)
 .control
 set num_threads=1
 save v(vout)
-tran 2n 50u
+tran 2n 50u 0 10n
 meas tran v_before avg v(vout) from=18u to=20u
 meas tran v_low min v(vout) from=20u to=35u
 meas tran v_heavy avg v(vout) from=33u to=35u

@@ -304,6 +304,19 @@ runs of the schematic at the corner named.
   the time), the amplifier's offset sweep uses 1 mV and then 30 uV steps (39 s at tt instead of
   about 3 minutes, offset 0.04 mV and gain 1 dB from the finer sweep), and the longest benches are
   listed first so that the mismatch samples fill the cores around them.
+- **CI time in release 2.** The clean-clone CI run of the supervision took 93 minutes on the CI
+  machine, most of it in whole-circuit decks at about 12 s of CPU per simulated microsecond. The
+  planted fault on the model's wake-up time reran the model bench's three transistor wake-ups at
+  every corner; its row now reads model_time, which stops after the block decks and the model
+  (about 1.5 minutes a corner instead of 6). The wake_light row reads the wake_light deck that the
+  model bench runs anyway, so the deck no longer runs twice. func covers the same phases in 28 us
+  instead of 40 (0.193 % worst against 0.20 %), vref_ramp prints at 20 ns (the same PG count and
+  peak to 0.1 mV at tt, 502 s instead of 682 s), and load_step takes steps of up to 10 ns between
+  its edges (182.15 against 182.48 mV at tt, 4.3 times faster).
+- **Hand runs of a deck.** A run folder's deck rerun by hand gave other figures than the same deck
+  under signoff (173.8 against 182.2 mV for load_step at tt): signoff starts ngspice with its own
+  .spiceinit (HSPICE compatibility mode among others). Debug copies are run with
+  SPICE_USERINIT_DIR pointing at the run's spice folder.
 - **Layout of the divider.** 110 units cannot put the 3-unit leg's centroid on a full grid, so the
   array is 3 x 37 with a dummy at the centre unit, and every leg is centred on it.
 
