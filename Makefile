@@ -110,7 +110,8 @@ events: netlists layout rtl
 	  --at heavy=0,1 --out build/events/sag >build/events/sag.txt 2>&1; echo $$? >build/events/sag.status
 	signoff sim signoff/insera.toml en_before_vin $(EVENT_CORNERS) --at tedge=0.2u,0.5u \
 	  --out build/events/en_before_vin >build/events/en_before_vin.txt 2>&1; echo $$? >build/events/en_before_vin.status
-	{ echo "Written by make events: signoff sim of the sag bench at tt, ss_cold and ff_hot over sags to"; \
+	{ echo "Written by make events on commit $$(git describe --always --dirty): signoff sim of the sag"; \
+	  echo "bench at tt, ss_cold and ff_hot over sags to"; \
 	  echo "3.0, 3.2 and 3.35 V, recharges in 0.2, 0.5 and 10 us and both ranges, and of en_before_vin"; \
 	  echo "with VIN edges of 0.2 and 0.5 us. Every line that signoff printed is kept, misses too."; \
 	  for run in sag en_before_vin; do echo; echo "== $$run"; grep -v '^Not a sign-off' build/events/$$run.txt; done; } >doc/events.txt
