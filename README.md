@@ -42,57 +42,62 @@ The error amplifier, buffer, compensation capacitor and divider are drawn in Mag
 from their extracted netlists (capacitance only). The bias, soft start, pass device, comparator,
 supervisor and level shifters are xschem schematics with estimated wire loads. The sequencer is
 SystemVerilog, co-simulated in ngspice through d_cosim, and hardened by the kit's stock OpenROAD
-flow. The figures below come from a `signoff run` of signoff/insera.toml on a clean clone of commit
-a1557be (the circuits as released here), read from the run's bench logs. That run was stopped
-before its end, after the rows of this table; the four drawn blocks' own configurations ended
-SIGNOFF PASS in the run of the commit before it. The worst of tt, ss_cold (ss, 3.8 V, -40 C) and
-ff_hot (ff, 5.5 V, 125 C) is given where the row applies at every corner.
+flow. The figures below come from `.ci/run` on a clean clone of commit e21b39a, read from its
+signoff report. It ended with exit status 0 after 2889 s (48 minutes) on 8 cores that two other
+simulations shared: insera SIGNOFF OPEN, with one own row open, and insera_ea, insera_buf,
+insera_cc and insera_div SIGNOFF PASS. The worst of tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff,
+5.5 V, 125 C) is given where the row applies at every corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.292 to 3.299 V | reg_light, all corners |
+| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.263 to 3.299 V | reg_light, all corners |
 | vout_heavy (0.5 to 10 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.292 to 3.299 V | reg_heavy, all corners |
-| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.261 to 3.331 V | reg_light, tt, mean +-3 sigma |
-| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.265 to 3.327 V | reg_heavy, tt, mean +-3 sigma |
-| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 61.0 deg | loop_light, tt, 100 uA |
-| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 61.3 deg | loop_heavy, ss_cold, 10 mA |
-| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 195 mV | load_step, ff_hot |
-| wakeup (heavy, 1 mA) | at most 3.0 us | 2.58 us | wake, ss_cold |
-| dropout (10 mA) | at most 350 mV | 99 mV | dropout, ss_cold |
-| ignd_light (no load) | at most 40 uA | 17.8 uA | iq, tt |
+| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.256 to 3.340 V | reg_light, tt, mean +-3 sigma |
+| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.260 to 3.335 V | reg_heavy, tt, mean +-3 sigma |
+| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 61.4 deg | loop_light, tt, 1 mA |
+| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 62.1 deg | loop_heavy, tt, 10 mA |
+| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 198 mV | load_step, ff_hot |
+| wakeup (heavy, 1 mA) | at most 3.0 us | 2.51 us | wake, ss_cold |
+| dropout (10 mA) | at most 350 mV | 100 mV | dropout, ss_cold |
+| ignd_light (no load) | at most 40 uA | 14.2 uA | iq, tt |
 | ignd_heavy (0.5 mA) | at most 150 uA | 122.6 uA | iq, tt |
 | ishdn | at most 2 uA | 0.30 uA | shdn, ff_hot |
 | bias_startup | at most 1.0 us | 0.47 us | start, ss_cold |
-| function_typical, function | at most 3 % | 0.20 % | func, ff_hot |
-| model_wakeup (model against transistors) | at most 15 % | 5.4 % | model, ss_cold |
+| function_typical, function | at most 3 % | 0.19 % | func, ff_hot |
+| model_wakeup (model against transistors) | at most 15 % | 5.9 % | model, ss_cold |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | seq_sim |
 | sequencer_setup, sequencer_hold (8 MHz, 5 % derate) | at least 0 ns | 102.5 ns, 0.156 ns | seq_flow, slow and fast |
 | sequencer_route | 0 | 0 | seq_flow |
-| line_step (stretch) | at most 60 mV | 10.7 mV | line, ff_hot |
-| psrr_100k (stretch) | at least 30 dB | 40.8 dB | psrr, ff_hot |
+| line_step (stretch) | at most 60 mV | 12.7 mV | line, ff_hot |
+| psrr_100k (stretch) | at least 30 dB | 42.0 dB | psrr, ff_hot |
 
-The design review's own rows are in `signoff/insera.toml`. In the release before this one the
-output spread under mismatch at ss_cold and ff_hot was 3.262 to 3.332 V (light) and 3.267 to
-3.326 V (heavy) and every hand-over moved the output by 28 mV or less; those rows were not reached
-by the stopped run above. The model's own wake-up time is at most 2.44 us (ss_cold). Each drawn
-block's own configuration ends SIGNOFF PASS with zero DRC errors, an LVS match and its row on the
-block alone.
+The design review's own rows are in `signoff/insera.toml`, and every one but the heavy
+configuration's margin at light loads is met in the same run. Under mismatch at ss_cold and ff_hot
+the output stays within 3.253 to 3.346 V (light) and 3.257 to 3.338 V (heavy), and a hand-over
+moves it by 32 mV or less. The model's own wake-up time is at most 2.37 us (ss_cold), and its
+light-range wake-up is within 7.7 % of the transistors'. Each drawn block's own configuration ends
+SIGNOFF PASS with zero DRC errors, an LVS match and its row on the block alone.
 
-Release 2 adds the supervision. Its rows, and the figures of the runs made so far, are in the
-datasheet's section "Release 2": the lockout at 3.54 to 3.57 V rising and 3.13 to 3.15 V falling,
-SUP_OK 0.14 to 0.18 us after EN, the output peak at most 3.38 V in every supply event run, and no PG
-fault in any of them.
+Release 2 adds the supervision. The lockout trips at 3.54 to 3.57 V rising and 3.13 to 3.15 V
+falling, SUP_OK follows EN within 0.18 us, and the supervisor draws at most 2.5 uA. In the supply
+events that CI runs (EN before VIN, sags to 3.0 and 3.35 V at 1 mA, a VDD18 dip, VREF ramped and
+open) the output peaks at 3.353 V or less and PG is never high outside the window. A wake-up from
+an output pre-charged to 2.5 or 3.0 V takes at most 2.40 us and peaks at 3.319 V or less.
 
 Five planted faults are caught: Cc returned to the amplifier output (pm_heavy), the divider's tap
 one unit off in its layout (LVS of insera_div), three boost fingers where nine are needed
 (the model's wake-up time at ss_cold), a power-good filter one tick short (the sequencer bench) and
 the lockout's tap multiplexer with its select lines swapped (the supervisor's rising threshold).
 
-`signoff/pending` lists what is open, and `make test` prints it. Three own rows are not met: the
-heavy-configuration margin at 10 uA (16 to 20 deg, three recorded attempts), the wake-up time from a
-2.5 V pre-charged output at ss_cold (3.58 us, one attempt) and the model's light-range wake-up at
-ff_hot (425 %). The grid of `make events` has not been run yet, and the floating plate of the heavy
-part of C1 in the light range is a finding without a fix.
+`signoff/pending` lists what is open, and `make test` prints it. One own row is not met: the
+heavy-configuration margin at 10 uA and 100 uA (16 to 21 deg at 10 uA, three recorded attempts).
+The wider grid of `make events` (doc/events.txt) overshoots in 17 of its 54 sags: every sag to
+3.2 V, which leaves the regulator in dropout without a reset, peaks at 3.42 to 3.71 V when VIN is
+recharged in 0.2 or 0.5 us, and so do five of the six light-range sags to 3.35 V. The bottom plate
+of the heavy part of C1 still floats in the light range, and the CI time is above the 30 minutes
+aimed at. vout_light's 3.263 V comes from the first window of reg_light at 10 uA (ss_cold, VIN
+5.5 V), where the bench starts 17 mV high from an unsettled operating point and the light loop has
+not brought the output back yet; that start is on the list too.
 
 ## Use
 
@@ -125,4 +130,4 @@ gives its ports, its parameters and its agreement with the transistors.
 - `doc/design_review.rst`: the faults that the plan's reviews found, their fixes and the rows that cover them.
 - `doc/design_notes.md`: the failures met while designing, with cause and fix.
 - `doc/crossings.txt`: the last `make crossings` run, misses included.
-- `doc/events.txt`: the last `make events` run, misses included (not recorded yet).
+- `doc/events.txt`: the last `make events` run, misses included.

@@ -168,45 +168,48 @@ values.csv). The worst column is the worst of the three corners, or the corner n
 
 ### Release 2
 
-The supervisor, the window comparator with its clamp, the soft start and C1 on VIN changed the
-circuit after the table above was made. These figures come from the same benches, with the
-amplifier, buffer, compensation capacitor and divider extracted. The first block is the
-`signoff run` of commit a1557be on a clean clone, which was stopped before its end, the second
-`signoff sim` runs of one bench at one corner on the working trees of a2f7594 and of its parent,
-whose circuits differ from a1557be's only by the soft start's series switch.
+The supervisor, the window comparator with its clamp, the soft start, C1 on VIN, the amplifier's
+input pair in its own well and the keepers of the comparator tails changed the circuit after the
+table above was made. These figures come from `.ci/run` on a clean clone of commit e21b39a, with
+the amplifier, buffer, compensation capacitor and divider extracted.
 
 | Parameter | Conditions | tt | Worst | Limit | Bench |
 |---|---|---|---|---|---|
-| Wake-up time | EN to within 2 %, heavy, 1 mA | 1.76 us | 2.58 us (ss_cold) | at most 3.0 us | wake |
-| Wake-up time | light, 10 uA | 1.75 us | 2.56 us (ss_cold; 1.32 us at ff_hot from a `signoff sim` of eaf5edc) | at most 3.0 us | wake_light |
-| Wake-up time | from 2.5 V, heavy, 1 mA | 2.01 us | 3.59 us (ss_cold, a miss) | at most 3.0 us | wake_precharged |
-| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.334 V | 3.334 V (tt; 3.306 V at ff_hot from a `signoff sim` of eaf5edc; ss_cold from 3.0 V not run) | at most 3.40 V | wake_precharged |
-| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 180 mV | 195 mV (ff_hot) | at most 450 mV | load_step |
-| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 10.3 mV | 10.7 mV (ff_hot) | at most 60 mV (stretch) | line |
-| PSRR | 100 kHz, heavy, 3 mA | 44.5 dB | 40.8 dB (ff_hot) | at least 30 dB (stretch) | psrr |
-| Ground current | light, no load | 17.8 uA | | at most 40 uA | iq |
+| Wake-up time | EN to within 2 %, heavy, 1 mA | 1.76 us | 2.51 us (ss_cold) | at most 3.0 us | wake |
+| Wake-up time | light, 10 uA | 1.75 us | 2.49 us (ss_cold) | at most 3.0 us | wake_light, run by the model bench |
+| Wake-up time | from 2.5 V and 3.0 V, heavy, 1 mA | 1.85 us | 2.40 us (ss_cold) | at most 3.0 us | wake_precharged |
+| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.319 V | 3.319 V (tt) | at most 3.40 V | wake_precharged |
+| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 182 mV | 198 mV (ff_hot) | at most 450 mV | load_step |
+| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 11.8 mV | 12.7 mV (ff_hot) | at most 60 mV (stretch) | line |
+| PSRR | 100 kHz, heavy, 3 mA | 46.8 dB | 42.0 dB (ff_hot) | at least 30 dB (stretch) | psrr |
+| Ground current | light, no load | 14.2 uA | | at most 40 uA | iq |
 | Ground current | heavy, 0.5 mA | 122.6 uA | | at most 150 uA | iq |
 | Shutdown current | | | 0.30 uA (ff_hot) | at most 2 uA | shdn |
-| Dropout | 10 mA, output 1 % low | | 99 mV (ss_cold) | at most 350 mV | dropout |
-| Bias start-up | to 90 % of its current | 0.13 us | 0.47 us (ss_cold) | at most 1.0 us | start |
+| Dropout | 10 mA, output 1 % low | | 100 mV (ss_cold) | at most 350 mV | dropout |
+| Bias start-up | to 90 % of its current | 0.11 us | 0.47 us (ss_cold) | at most 1.0 us | start |
 
 | Parameter | Conditions | Figure | Limit | Run |
 |---|---|---|---|---|
 | VIN lockout | rising, falling | 3.542 to 3.573 V, 3.128 to 3.147 V | 3.35 to 3.65 V, 3.00 to 3.30 V | sup_check, three corners |
-| EN to SUP_OK | | 0.143 to 0.177 us | at most 0.5 us | sup_check, three corners |
+| EN to SUP_OK | | 0.142 to 0.177 us | at most 0.5 us | sup_check, three corners |
 | Supervisor current | enabled | 1.26 to 2.54 uA | at most 3 uA | sup_check, three corners |
 | Supervisor current | BIAS_EN low | 52 nA (ff_hot) | at most 100 nA | sup_check |
 | VDD18 check | falling, rising, rising delay | 1.36 to 1.38 V, 1.51 to 1.54 V, 0.67 to 1.01 us | | sup_check, three corners |
-| Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.309 V (tt), 3.304 V (ss_cold), 3.305 V (ff_hot) | at most 3.40 V | en_before_vin |
-| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.314 to 3.327 V (tt), 3.311 to 3.316 V (ss_cold), 3.321 to 3.378 V (ff_hot) | at most 3.40 V | sag |
+| Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.311 V (tt), 3.312 V (ss_cold), 3.307 V (ff_hot) | at most 3.40 V | en_before_vin |
+| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.314 to 3.341 V (tt), 3.312 to 3.324 V (ss_cold), 3.307 to 3.353 V (ff_hot) | at most 3.40 V | sag |
 | PG faults | EN before VIN, sags, VREF open, VREF ramp | 0 | 0 | en_before_vin, sag, vref_open, vref_ramp |
-| Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.300 V (tt), 3.299 V (ss_cold), 3.307 V (ff_hot); 3.293 to 3.296 V after the wake-up | at most 3.40 V | vdd18_dip |
-| Input current, VDD18 lost | 45 to 50 us after VDD18 fails, EN high | 0.02 uA (tt), 0.18 uA (ff_hot) | at most 2 uA | vdd18_lost |
-| Output clamp | VOUT 3.55 V | 29.4 mA (ss_cold) to 36.7 mA (tt) | | pgcomp_check, three corners (schematic) |
+| Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.302 V (tt), 3.300 V (ss_cold), 3.308 V (ff_hot); 3.293 to 3.296 V after the wake-up | at most 3.40 V | vdd18_dip |
+| Input current, VDD18 lost | 45 to 50 us after VDD18 fails, EN high | 0.02 uA (tt), 0.23 uA (ff_hot) | at most 2 uA | vdd18_lost |
+| Output clamp | VOUT 3.55 V | 29.4 mA (ss_cold) to 36.7 mA (tt) | at least 25 mA | pgcomp_check, three corners (schematic) |
 | Upper trip | PGH against VREF, rising | 1.0 to 3.7 mV | | pgcomp_check, three corners (schematic) |
 
-The PG faults of vref_ramp (VREF ramped over 50 us, about 20 CPU minutes a corner) are 0 at all
-three corners, from `signoff sim` of e5bb18f's parent.
+The second table comes from the same run. The wider grid of `make events` on commit 8f0beac
+(doc/events.txt) adds sags to 3.2 V, recharges in 0.5 and 10 us and the light range. Its PG faults
+are 0 in all 54 sags, but 17 of them peak above 3.40 V: every sag to 3.2 V recharged in 0.2 or
+0.5 us (3.42 to 3.71 V, ff_hot heavy at worst) and five of the six light-range sags to 3.35 V. A
+sag to 3.2 V stays above the lockout's falling threshold, so the regulator runs on in dropout with
+its loop saturated, and the pass device carries far more than the load when VIN returns. The
+sag rows' limit is 3.40 V, and these cases are on the pending list.
 
 ## Sequencer
 

@@ -165,7 +165,16 @@ runs of the schematic at the corner named.
   within 60 mV through the recharge and the same case peaks at 3.353 V (`signoff sim sag`,
   ff_hot, vsag 3.35). The wake-up (2.56 us at ss_cold) and the loop margins (61.4 deg light and
   62.1 deg heavy at worst) still hold, from `signoff sim wake, loop_light, loop_heavy` at the
-  three corners.
+  three corners. The spread of the output under mismatch at tt widened in the CI run of e21b39a,
+  from 3.261 to 3.331 V to 3.256 to 3.340 V (light, 100 uA) and from 3.265 to 3.327 V to 3.260
+  to 3.335 V (heavy, 3 mA), still well inside 3.201 to 3.399 V. Which part of it comes from the
+  pair's body was not separated.
+- **Sags that stay above the lockout.** `make events` on 8f0beac overshoots in 17 of its 54 sags,
+  every sag to 3.2 V recharged in 0.2 or 0.5 us among them (3.42 to 3.71 V). A sag to 3.2 V
+  leaves the regulator running in dropout, with the amplifier output at 0.30 V and the pass gate
+  1.64 V below VIN for 1 mA (a copy of the tt heavy case). When VIN returns, the pass device
+  carries far more than the load until the amplifier output, lifted by C1 and its slew, catches
+  up, and the output reaches 3.60 V 0.15 us into the recharge. Not mended yet (pending).
 - **Floating C1B plate in the light range (checked, not mended).** The plate floats while
   RANGE_HI is low, with the old NMOS switch to VSS as with the PMOS switch to VIN, so the charge it
   brings back at the next hand-over to heavy depends on how far the amplifier output has moved
