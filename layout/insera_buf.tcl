@@ -111,28 +111,28 @@ proc ring {x1 y1 x2 y2 diff contact} {
 
 # ROLES AND BANDS
 # A band gives the track heights of each net and the gate nets on the top and bottom pads.
-set switches {W {SFD VSS GATE_EN}}
+set switches {W {SFD VSS GATE_EN} F {SFDH SFD RANGE_HI}}
 set inverter_n {N {RANGE_LO VSS RANGE_HI}}
 set mirror {D {VIN VIN short} A {IFOL VIN IFOL} B {DRV VIN IFOL}}
 set hold {H {OUT VIN GATE_EN}}
 set inverter_p {P {RANGE_LO VIN RANGE_HI}}
 set range {R {C1BOT VIN RANGE_LO}}
-set follower {D {DRV DRV short} S {SFD DRV OUT}}
+set follower {D {DRV DRV short} S {SFD DRV OUT} H {SFDH DRV OUT}}
 
-set switch_band {VSS {3.6 -3.6} SFD 1.8 top GATE_EN bottom GATE_EN}
+set switch_band {VSS {3.6 -3.6} SFD 1.8 SFDH -1.8 top GATE_EN bottom RANGE_HI}
 set inverter_n_band {VSS 0.55 RANGE_LO -0.55 top RANGE_HI bottom RANGE_HI}
 set mirror_band {VIN {3.6 -3.6} IFOL 1.8 DRV -1.8 top IFOL bottom IFOL}
 set hold_band {VIN 0.55 OUT -0.55 top GATE_EN bottom GATE_EN}
 set inverter_p_band {VIN 0.55 RANGE_LO -0.55 top RANGE_HI bottom RANGE_HI}
 set range_band {VIN {3.6 -3.6} C1BOT 0 top RANGE_LO bottom RANGE_LO}
-set follower_band {DRV {3.6 -3.6} SFD 0 top OUT bottom OUT}
+set follower_band {DRV {3.6 -3.6} SFD 0 SFDH 1.8 top OUT bottom OUT}
 
 set left 2.0
 
 # SWITCH AND RANGE INVERTER
-# MSW and MRIN in the substrate, in their own VSS ring.
+# MSW, MFR and MRIN in the substrate, in their own VSS ring.
 set y_switch 0
-set right [row buf_switch $left $y_switch 10 0.5 W $switch_band $switches]
+set right [row buf_switch $left $y_switch 10 0.5 WF $switch_band $switches]
 set right [row buf_inverter [expr {$right + 1.0}] $y_switch 2 0.5 N $inverter_n_band $inverter_n]
 set n_right [expr {$right + 1.5}]
 set n_top [expr {$y_switch + 7.5}]
@@ -162,11 +162,12 @@ foreach y [list [expr {$y_mirror + 3.6}] [expr {$y_mirror - 3.6}] [expr {$y_hold
 }
 
 # FOLLOWER IN ITS OWN WELL
-# MSF has its body at its source, so its well and ring are on DRV, 3 um from the VIN well.
+# MSF (S) and MSFH (H) have their body at their source, so the well and ring are on DRV, 3 um from
+# the VIN well.
 set d_bottom [expr {$p_top + 5.0}]
 set y_follower [expr {$d_bottom + 7.5}]
 set d_top [expr {$y_follower + 7.5}]
-set d_right [expr {[row buf_follower $left $y_follower 10 0.5 DSSSSD $follower_band $follower] + 1.5}]
+set d_right [expr {[row buf_follower $left $y_follower 10 0.5 DSSHHD $follower_band $follower] + 1.5}]
 ring 0 $d_bottom $d_right $d_top mvnsd mvnsc
 rect nwell -1.0 [expr {$d_bottom - 1.0}] [expr {$d_right + 1.0}] [expr {$d_top + 1.0}]
 foreach offset {3.6 -3.6} {
@@ -178,7 +179,7 @@ foreach offset {3.6 -3.6} {
 set top_edge [expr {$d_top + 2.0}]
 set x [expr {max($n_right, $p_right, $d_right) + 2.0}]
 set spine [dict create]
-foreach net {GATE_EN RANGE_HI RANGE_LO IFOL SFD DRV OUT VIN C1BOT} {
+foreach net {GATE_EN RANGE_HI RANGE_LO IFOL SFD SFDH DRV OUT VIN C1BOT} {
     dict set spine $net $x
     set x [expr {$x + 1.0}]
 }

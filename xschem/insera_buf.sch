@@ -32,7 +32,7 @@ C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=IFOL}
 C {lab_pin.sym} 220 -300 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 220 -270 0 1 {name=l8 lab=DRV}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=MSF W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=MSF W=20 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=DRV}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=OUT}
 C {lab_pin.sym} 220 -100 0 1 {name=l11 lab=DRV}
 C {lab_pin.sym} 220 -70 0 1 {name=l12 lab=SFD}
-T {follower: wide and short for gm against the pass gate; body at source} 260 -120 0 0 0.2 0.2 {}
+T {follower, light part; body at source} 260 -120 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 50 0 0 {name=MSW W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,3 +100,23 @@ C {lab_pin.sym} -20 -100 0 0 {name=l28 lab=GATE_EN}
 C {lab_pin.sym} 20 -100 0 1 {name=l29 lab=VIN}
 C {lab_pin.sym} 20 -70 0 1 {name=l30 lab=OUT}
 T {Holds the amplifier output at VIN until GATE_EN rises. The ramp then starts from a pass device that is off, and the amplifier takes it into its Cc-limited slew instead of releasing a gate already pulled to the rail.} -200 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -350 -250 0 0 {name=MSFH W=20 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -330 -280 0 1 {name=l39 lab=DRV}
+C {lab_pin.sym} -370 -250 0 0 {name=l40 lab=OUT}
+C {lab_pin.sym} -330 -250 0 1 {name=l41 lab=DRV}
+C {lab_pin.sym} -330 -220 0 1 {name=l42 lab=SFDH}
+T {follower, heavy part: cut with the range, so the follower's Vsg and the pass gate step less when its current falls tenfold at a hand-over to light} -300 -290 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -350 200 0 0 {name=MFR W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -330 170 0 1 {name=l43 lab=SFDH}
+C {lab_pin.sym} -370 200 0 0 {name=l44 lab=RANGE_HI}
+C {lab_pin.sym} -330 200 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} -330 230 0 1 {name=l46 lab=SFD}
+T {heavy part's switch} -300 190 0 0 0.2 0.2 {}

@@ -111,6 +111,30 @@ runs of the schematic at the corner named.
   at 16.6 deg (blocks extracted).
 - **Pull-down out of the model range.** The first VOUT pull-down used L 40 um, beyond the largest
   g5v0d10v5 bin (L 20 um). It is W 0.5 um and L 20 um.
+- **Light wake-up at 125 C and a 3.8 V input.** The light wake-up at 10 uA took 7.43 us at ff,
+  125 C and 3.8 V (4.24 us at tt, 125 C, 3.8 V), against 1.3 to 2.5 us at the three corners. A
+  copy of the wake_light run with the inner nodes saved showed two causes, each a step that the
+  light loop at 10 uA (tail 0.2 uA, about 0.07 V/us at the pass gate) cannot follow:
+  1. the soft start's REF (200 kOhm into 1 pF) rode on TAIL through the input pair, whose body
+     is on TAIL. It rose 20 mV above VREF during the ramp and fell 12 mV below it when boost
+     ended, so the output overshot to 3.381 V, the pass device went off, and the unboosted heavy
+     loop at 0.2 mA let the output sag to 3.18 V during the hand-over;
+  2. the follower's current falls about tenfold when range_hi falls, so its Vsg fell by about
+     0.1 V and the pass gate stepped down with it, and the output rose 27 to 46 mV within 0.5 us
+     of the hand-over, on top of the preload's release.
+  RSS is now 50 kOhm and CSS 4 pF (the same 0.2 us). The follower is split in two halves of W 20,
+  and the drain switch of one of them opens with range_hi, so the follower's current density, and
+  its Vsg, fall by less at a hand-over to light. On copies of the run the stiffer REF alone gave
+  1.59 us (peak 3.351 V after 3 us), and a split of W 10 light and W 30 heavy 1.59 us and
+  3.335 V. That split held the current density equal at 1 mA, and the hand-over to light at 1 mA
+  then dipped by 43 to 47 mV (handover bench, three corners), because the old step of the
+  follower had been hiding the dip of the last segment step one tick before. The even split
+  gives 36 to 38 mV there and the same wake-up time. With the stiffer REF and the even split in
+  the schematic and the buffer's layout, `signoff sim wake_light` gives 1.44 us at ff, 125 C,
+  3.8 V and 1.73 us at tt, 125 C, 3.8 V (row wake_light_hot_low_input). The preload's release
+  still lifts the output by about 45 mV, and at 10 uA the light loop takes more than 15 us to
+  settle from it, so the final value of the bench (18 to 20 us) sits about 10 mV below the settled
+  output at ff, 125 C, 3.8 V.
 
 ## Supply events (release 2)
 
