@@ -13,6 +13,10 @@ xlight vin_light 0 vout_l vref vdd18 en_l boost_l range_l gate_l s0_l s1_l s2_l 
 + sup_ok_light insera_core
 cpg_l pgcmp_l 0 10f
 cl_l vout_l 0 2n
+* The light loop at no load takes far longer than the run to walk down from an output left high by
+* the operating point, and the divider then draws from the 2 nF instead of VIN, so the output starts
+* at its settled level.
+.ic v(vout_l)=3.298
 
 * HEAVY, 0.5 MA
 vin_heavy vin_heavy 0 {vdd}
@@ -33,5 +37,7 @@ let ignd_light = -i_light * 1e6
 let ignd_heavy = (-i_heavy - 0.5e-3) * 1e6
 echo "ignd_light = $&ignd_light"
 echo "ignd_heavy = $&ignd_heavy"
+meas tran vout_iq_light avg v(vout_l) from=35u to=40u
+echo "vout_iq_light = $&vout_iq_light"
 .endc
 .end

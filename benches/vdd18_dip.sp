@@ -28,7 +28,10 @@ xload vout 0 set load_sink
 .control
 set num_threads=1
 save v(vout) v(pg) v(vdd18)
-tran 5n 11u
+* Steps of at most 2 ns: a longer step rejected just after the supervisor's reset sent ngspice
+* back past a clock edge that the co-simulated sequencer had already taken, and the Icarus shim
+* stops on such a time reversal.
+tran 5n 11u 0 2n
 meas tran vdd18_dip_peak max v(vout) from=3.5u to=11u
 meas tran dip_final avg v(vout) from=10.5u to=11u
 meas tran dip_low min v(vout) from=4u to=11u

@@ -81,7 +81,7 @@ T {minimum logic device} 260 -760 0 0 0.2 0.2 {}
 
 T {BETA MULTIPLIER} 960 -1020 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -900 0 0 {name=MN1 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -900 0 0 {name=MN1 W=16 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -89,9 +89,9 @@ C {lab_pin.sym} 1020 -930 0 1 {name=l25 lab=VBN}
 C {lab_pin.sym} 980 -900 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 1020 -870 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1020 -900 0 1 {name=l28 lab=VSS}
-T {unit NMOS, 0.5 uA in the core: moderate inversion for the flattest tempco} 1040 -960 0 0 0.2 0.2 {}
+T {four units of W 4 L 2 at 0.5 uA each: moderate inversion for the flattest tempco, and four units because the core's mismatch sets every bias current and so the wake-up} 1040 -960 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -900 0 0 {name=MN2[3:0] W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -900 0 0 {name=MN2[3:0] W=16 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,9 +99,9 @@ C {lab_pin.sym} 1240 -930 0 1 {name=l29 lab=VBP}
 C {lab_pin.sym} 1200 -900 0 0 {name=l30 lab=VBN}
 C {lab_pin.sym} 1240 -870 0 1 {name=l31 lab=NR}
 C {lab_pin.sym} 1240 -900 0 1 {name=l32 lab=VSS}
-T {K = 4, four units} 1260 -960 0 0 0.2 0.2 {}
+T {K = 4, four times four units} 1260 -960 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -900 0 0 {name=MP3 W=5 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -900 0 0 {name=MP3 W=20 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,9 +109,9 @@ C {lab_pin.sym} 1460 -870 0 1 {name=l33 lab=VBN}
 C {lab_pin.sym} 1420 -900 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 1460 -930 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 1460 -900 0 1 {name=l36 lab=VIN}
-T {unit PMOS} 1480 -960 0 0 0.2 0.2 {}
+T {four unit PMOS} 1480 -960 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -900 0 0 {name=MP4 W=5 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -900 0 0 {name=MP4 W=20 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,27 +119,27 @@ C {lab_pin.sym} 1680 -870 0 1 {name=l37 lab=VBP}
 C {lab_pin.sym} 1640 -900 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 1680 -930 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 1680 -900 0 1 {name=l40 lab=VIN}
-T {unit PMOS, diode} 1700 -960 0 0 0.2 0.2 {}
+T {four unit PMOS, diode} 1700 -960 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1000 -700 0 0 {name=R1 W=1 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -700 0 0 {name=R1 W=4 L=130 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -730 0 1 {name=l41 lab=NR}
 C {lab_pin.sym} 1000 -670 0 1 {name=l42 lab=NR1}
 C {lab_pin.sym} 980 -700 0 0 {name=l43 lab=VSS}
-T {sets 0.5 uA with K = 4} 1040 -760 0 0 0.2 0.2 {}
+T {W 4, so the core runs four units at 0.5 uA each with K = 4} 1040 -760 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1220 -700 0 0 {name=R2 W=1 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 -700 0 0 {name=R2 W=4 L=130 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 -730 0 1 {name=l44 lab=NR1}
 C {lab_pin.sym} 1220 -670 0 1 {name=l45 lab=NR2}
 C {lab_pin.sym} 1200 -700 0 0 {name=l46 lab=VSS}
 T {one of four equal segments} 1260 -760 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1440 -700 0 0 {name=R3 W=1 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 -700 0 0 {name=R3 W=4 L=130 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 -730 0 1 {name=l47 lab=NR2}
 C {lab_pin.sym} 1440 -670 0 1 {name=l48 lab=NR3}
 C {lab_pin.sym} 1420 -700 0 0 {name=l49 lab=VSS}
 T {one of four equal segments} 1480 -760 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1660 -700 0 0 {name=R4 W=1 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1660 -700 0 0 {name=R4 W=4 L=130 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1660 -730 0 1 {name=l50 lab=NR3}
 C {lab_pin.sym} 1660 -670 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1640 -700 0 0 {name=l52 lab=VSS}
@@ -667,7 +667,7 @@ C {lab_pin.sym} 2880 170 0 1 {name=l255 lab=VIN}
 C {lab_pin.sym} 2880 200 0 1 {name=l256 lab=VIN}
 T {drop below 5 mV at 4 uA} 2900 140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 400 0 0 {name=MKB[4:0] W=5 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 400 0 0 {name=MKB[10:0] W=5 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -675,7 +675,7 @@ C {lab_pin.sym} 2220 430 0 1 {name=l257 lab=ISINK}
 C {lab_pin.sym} 2180 400 0 0 {name=l258 lab=VBP2}
 C {lab_pin.sym} 2220 370 0 1 {name=l259 lab=PKB}
 C {lab_pin.sym} 2220 400 0 1 {name=l260 lab=VIN}
-T {boost adds 5.5 uA} 2240 340 0 0 0.2 0.2 {}
+T {boost adds 12 uA, so each folding sink carries 1.5 times the boosted tail and the slew rests on the tail alone} 2240 340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 400 0 0 {name=MKBS W=20 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -685,7 +685,7 @@ C {lab_pin.sym} 2440 430 0 1 {name=l261 lab=PKB}
 C {lab_pin.sym} 2400 400 0 0 {name=l262 lab=BOOST_B}
 C {lab_pin.sym} 2440 370 0 1 {name=l263 lab=VIN}
 C {lab_pin.sym} 2440 400 0 1 {name=l264 lab=VIN}
-T {drop below 5 mV at 5.5 uA} 2460 340 0 0 0.2 0.2 {}
+T {drop below 5 mV at 12 uA} 2460 340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2640 400 0 0 {name=MSS[3:0] W=20 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -748,3 +748,13 @@ C {lab_pin.sym} -320 900 0 0 {name=l902 lab=BOOST_B}
 C {lab_pin.sym} -280 930 0 1 {name=l903 lab=VSS}
 C {lab_pin.sym} -280 900 0 1 {name=l904 lab=VSS}
 T {The tail's load part is cut during boost. The inrush reaches the sense fingers, and a tail that followed it would speed up the very ramp that draws it.} -360 960 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6000 -700 0 0 {name=MSKI W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6020 -730 0 1 {name=l400 lab=VIN}
+C {lab_pin.sym} 5980 -700 0 0 {name=l401 lab=SX}
+C {lab_pin.sym} 6020 -670 0 1 {name=l402 lab=ISINK}
+C {lab_pin.sym} 6020 -700 0 1 {name=l403 lab=VSS}
+T {precharges the amplifier's sink line, whose 7 pF of gate the sink current alone charges in up to 0.5 us} 6040 -760 0 0 0.2 0.2 {}

@@ -135,6 +135,45 @@ runs of the schematic at the corner named.
   still lifts the output by about 45 mV, and at 10 uA the light loop takes more than 15 us to
   settle from it, so the final value of the bench (18 to 20 us) sits about 10 mV below the settled
   output at ff, 125 C, 3.8 V.
+- **Heavy wake-up under mismatch.** Nominal wake-ups at ss_cold took 2.51 us, but 30 fixed-seed
+  samples gave a mean + 3 sigma of 3.76 us, the slowest 3.83 us (row wakeup_mismatch, `signoff sim
+  wake --samples 30` at ss_cold). A copy of the slowest sample with the inner nodes and the EA's
+  branch currents saved showed three causes, each a current that the whole wake-up rests on:
+  1. in boost each folding sink carried about the boosted tail (7.6 against 7.2 uA at ss_cold), so
+     while REF was still below the coupled-up FB the REF-side input device took the whole tail,
+     the sinks could not fold it and CX charged to 0.5 to 1.1 V; the pull-down that then releases
+     the amplifier output, and the ramp itself, were 2 Isink - I_tail, a difference of two
+     comparable currents;
+  2. the bias currents themselves spread widely: in bias_out over 30 samples at ss_cold the
+     boosted tail had a sigma of 12 % and the boosted sink current 20 % of its mean, and the
+     slowest sample ran at 60 % of the nominal tail. The core's unit devices (W 4 L 2) and its
+     PMOS mirror (W 5 L 2) set most of it, since the core's delta-Vgs is only about 40 mV at -40 C;
+  3. the amplifier's sink line (the gates of three W 80 L 10 sinks, about 7 pF) is charged by the
+     sink current alone, so in a low sample it was still rising when the gate was released.
+  Attempts, each with 30 samples at ss_cold unless named (mean + 3 sigma of the wake-up time):
+  1. eleven boost fingers on the sink instead of five, so each sink carries about 1.3 to 1.5 times
+     the boosted tail and the release rests on the tail alone: 3.54 us (nominal 2.54 us);
+  2. as 1 with the core devices at four times their area by doubling W and L (MN1, MN2 W 8 L 4,
+     MP3, MP4 W 10 L 4): 3.28 us over 24 samples, the tail's sigma 7.5 % and the sink's 14 %.
+     With a hold diode (next) and the kick of the sink line from the bias's start-up node it gave
+     2.81 us, but the longer core devices no longer matched the W 4 L 2 and W 5 L 2 mirrors they
+     feed: every bias current rose (the boosted tail by 39 % at ff_hot), the sinks fell below the
+     tail there, CX charged to 1.36 V while REF was below a pre-charged FB, and the wake-up from
+     3.0 V peaked at 3.403 V at ff_hot. Not kept;
+  3. as 1 with the amplifier output held a diode drop below VIN until the gate release (a W 10
+     diode in series with the hold switch) and the sink-line kick, with the old core: 3.80 us over
+     16 samples. The hold diode shortened the release by 0.12 us nominal and 0.18 us in two slow
+     samples, but over 30 samples with the core of attempt 4 it gained nothing, so it was not kept;
+  4. as 1 with the core in four parallel groups of its own units and a quarter of its resistance
+     (R1 to R4 at W 4), the exact scaling of the beta multiplier, and the sink-line kick: the
+     currents stay within 15 % of the old ones at every corner, the bias starts in 0.30 us at
+     ss_cold instead of 0.47 us, the tail's sigma is 7.2 % and the sink's 12.7 %, and the wake-up
+     gives 3.18 us with the hold diode and 3.15 us without it (nominal 2.58 us). Kept without
+     the hold diode.
+  The row stays unmet at 3.15 us. In every sample the output stalls near 3.15 V for about 0.3 us
+  at the end of the ramp: FB leads 4/11 of VOUT by about 90 mV during the ramp through the
+  divider's feed-forward capacitor, so the loop meets REF 0.25 V early and finishes the wake-up
+  unboosted. That is the next change to make, at its cause.
 
 ## Supply events (release 2)
 
@@ -317,6 +356,11 @@ runs of the schematic at the corner named.
   now 1 ps.
 - **Ideal load on an unpowered output.** A plain current sink pulled VOUT to -0.5 V before EN. The
   load now fades out below 0.2 V, as a real sink does.
+- **Time reversal in the co-simulation.** After the bias core changed, vdd18_dip at tt stopped at
+  4.108 us with "time reversal in Icarus Shim VPI": ngspice rejected a step just after the
+  supervisor's reset and went back past a clock edge that Icarus had already taken. The deck now
+  limits the step to 2 ns, and the same run finishes with a 3.299 V peak. The other co-simulated
+  decks did not show it in the runs of this change.
 - **Two co-simulated sequencers in one run.** ngspice's Icarus bridge refused the second instance
   (mismatched input counts), so each wake-up case has its own deck.
 - **Stale netlists.** xschem exits with status 10 and a partial netlist when a cell's symbol lacks a
