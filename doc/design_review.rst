@@ -6,6 +6,8 @@ the kit's device models, hunting ordinary operation, limits and mode changes, an
 second review of the plan added the cases marked R2, and a review of the first built circuit the
 cases marked R3. A review of the first release, which ran it in cases that no bench covered, added
 the cases marked R4, and a review of the plan for supervision before its design the cases marked R5.
+Runs of the second release at crossings, under mismatch and against its documents added the cases
+marked R6.
 Each fault found is listed with the fix taken and the row or run of this project that covers it.
 
 .. list-table::
@@ -206,3 +208,18 @@ Each fault found is listed with the fix taken and the row or run of this project
      - A VREF check inside SUP_OK whose threshold (about 0.9 V) comes from the supervisor's bias
        current in a matched res_high_po.
      - Own rows ``vref_ramp_pg`` (PG judged against 2.75 VREF) and ``vref_open_pg``
+   * - R6 case 1. Light wake-up at 10 uA, 125 C, 3.8 V: 7.4 us, as REF rode on TAIL and the
+       follower's Vsg stepped at the hand-over.
+     - high
+     - Soft start at 50 kOhm and 4 pF; follower halves, one cut with range_hi.
+     - Own row ``wake_light_hot_low_input``
+   * - R6 case 2. Heavy wake-up at ss_cold under mismatch: mean + 3 sigma 3.76 us.
+     - high
+     - Sinks above the boosted tail, bias core in four-unit groups, sink line kicked, power-good
+       pair's well on VIN.
+     - Own row ``wakeup_mismatch``
+   * - R6 case 3. Datasheet and README: shutdown current, clamp current and shutdown entry, light
+       ground current and hand-over figures stated beyond their runs.
+     - medium
+     - Restated with their conditions; iq starts settled.
+     - ``iq``, ``handover``, ``wakeup_mismatch``

@@ -49,4 +49,4 @@ T {opens the divider in shutdown; about 0.2 kOhm, under 0.1 % of the bottom leg}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CFF W=7.4 L=8.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l14 lab=FB}
 C {lab_pin.sym} 300 30 0 1 {name=l15 lab=VOUT}
-T {feed-forward, 60 fF: about 4/7 of the FB node capacitance with the amplifier input, so the division stays flat past both crossovers and through the wake-up ramp} 340 -10 0 0 0.2 0.2 {}
+T {feed-forward, 0.13 pF: sized against the FB node's small-signal capacitance with the amplifier input, for a flat division past both crossovers; on the wake-up ramp the input pair's capacitance rides on its tail, and FB leads 4/11 of VOUT by up to about 70 mV at ss_cold} 340 -10 0 0 0.2 0.2 {}

@@ -38,8 +38,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -470 0 1 {name=l9 lab=X1}
 C {lab_pin.sym} 980 -500 0 0 {name=l10 lab=PGT}
 C {lab_pin.sym} 1020 -530 0 1 {name=l11 lab=TAIL}
-C {lab_pin.sym} 1020 -500 0 1 {name=l12 lab=TAIL}
-T {input pair, 100 um2 each for the 8 mV offset (3 sigma)} 1110 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -500 0 1 {name=l12 lab=VIN}
+T {input pair, 100 um2 each for the 8 mV offset (3 sigma); well on VIN, so the 1 uA tail carries no well capacitance and follows PGT up the wake-up ramp without drawing charge from the divider} 1110 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -500 0 0 {name=M2 W=20 L=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -470 0 1 {name=l13 lab=X2}
 C {lab_pin.sym} 1380 -500 0 0 {name=l14 lab=VREF}
 C {lab_pin.sym} 1420 -530 0 1 {name=l15 lab=TAIL}
-C {lab_pin.sym} 1420 -500 0 1 {name=l16 lab=TAIL}
+C {lab_pin.sym} 1420 -500 0 1 {name=l16 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -250 0 0 {name=MC1 W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

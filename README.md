@@ -19,9 +19,10 @@ and hands it between the ranges.
 A supervisor keeps the regulator either regulating or off through every supply event of a
 bootstrap supply: a VIN lockout (3.50 V rising, 3.15 V falling), a VREF check and a VDD18 check
 reset the sequencer through SUP_OK, and the VDD18 check forces every up-shifter low while VDD18 is
-short. Power good has a window of 93 % to 105 % of the output, with an NMOS clamp of about 30 mA
-above it, and a loss of power good while running runs the boost again. EN must stay low while VDD18
-rises.
+short. Power good has a window of 93 % to 105 % of the output, with an NMOS clamp above it: 29 to
+37 mA at 3.55 V in the clamp bench, which pulls 2 nF back from 3.6 V with an ideal bias; the current
+that holds the output at 3.55 V from the core's own bias is not measured. A loss of power good while
+running runs the boost again. EN must stay low while VDD18 rises.
 
 ```
         1.8 V control domain                  |                  VIN domain (3.8 to 5.5 V)

@@ -80,8 +80,11 @@ excursion of its block run, so the steps look larger than the transistor figures
   clear it. The comparator falls at 92.7 % of the output and rises again at 95.6 % (tt). PG
   therefore follows the settled output by the comparator's delay, its synchroniser and Settle: in
   the wake-up curve at tt it rises about 3.1 us after EN, 1.3 us after the output has settled.
-- EN low resets the sequencer at once, ties the pass gate to VIN, opens the divider and pulls VOUT
-  to VSS through about 2 kOhm.
+- EN low resets the sequencer at once, ties the pass gate to VIN and opens the divider. An NMOS
+  switch on VOUT, about 2 kOhm near VSS, pulls the output down and holds it at VSS. The output
+  clamp also conducts briefly at shutdown entry: with the divider open, PGH rises to the output,
+  the upper comparator (whose tails are kept up from the charged output) trips, and the clamp takes
+  the output down fast before the pull-down holds it.
 
 ### Supervision
 
@@ -114,9 +117,15 @@ and does not overshoot.
 The comparator (insera_pgcomp) has a second threshold on the divider's PGH tap, two units below FB,
 at 105.3 % of the output. PG is high only while the output is inside 93 % to 105 % of its set
 value: the lower threshold falls at 93 % and rises near 95 %, the upper one rises at 105.3 % and
-falls near 104.8 %. Above the upper threshold an NMOS on VOUT sinks up to about 30 mA (36 mA at tt,
-29 mA at ss_cold), driven linearly so that it holds the output at the threshold without ringing. It
-is off inside the window and in shutdown.
+falls near 104.8 %. Above the upper threshold an NMOS on VOUT sinks current, driven linearly so
+that it holds the output at the threshold without ringing. The clamp bench (pgcomp_check) reads it
+while the clamp pulls a 2 nF output back from 3.6 V, with the comparator tripped from the start and
+its bias from an ideal 1 uA source: 29.4 mA at ss_cold, 36.7 mA at tt and 36.1 mA at ff_hot, at
+3.55 V (signoff sim pgcomp_check on d47a653). That is a pull-back figure, not a
+holding current: the current that holds the output at 3.55 V from the core's own bias, at a 3.8 V
+input in particular, is not measured by any bench of this project.
+The clamp is off inside the window and in shutdown, apart from its brief conduction at shutdown
+entry (see Operation).
 
 When PG falls while the sequencer is in On, as in a sag that stays above the lockout, the sequencer
 runs Boost and Settle again, so the gate slews back at the boosted rate when VIN returns.
@@ -153,11 +162,11 @@ values.csv). The worst column is the worst of the three corners, or the corner n
 | Wake-up time | EN to within 2 %, light, 10 uA | 1.77 us | 2.68 us (ff_hot) | | wake_light |
 | Wake-up time | from a 2.5 V pre-charged output, heavy, 1 mA | 2.00 us | 2.53 us (ff_hot) | | wake_precharged |
 | Wake-up peak | from a 2.5 V pre-charged output, heavy, 1 mA | 3.31 V | 3.64 V (ff_hot) | | wake_precharged |
-| Hand-over excursion | either way, 10 uA, 300 uA, 1 mA | 25.6 mV | 27.5 mV (ff_hot) | | handover |
+| Hand-over excursion | either way, 10 uA, 300 uA, 1 mA, from a settled output, controls driven as the sequencer drives them | 25.6 mV | 27.5 mV (ff_hot) | | handover |
 | Dropout | 10 mA, output 1 % low | | 99 mV (ss_cold) | at most 350 mV | dropout |
 | Ground current | light, no load | 15.0 uA | | at most 40 uA | iq |
 | Ground current | heavy, 0.5 mA | 120 uA | | at most 150 uA | iq |
-| Shutdown current | | | 0.19 uA (ff_hot) | at most 2 uA | shdn |
+| Shutdown current, from VIN | EN low; the VDD18 current is not included | | 0.19 uA (ff_hot) | at most 2 uA | shdn |
 | Output in shutdown | unloaded | 0.18 mV | 14.7 mV (ff_hot) | | shdn |
 | Input current, VDD18 missing | EN low | 0.003 uA | 0.19 uA (ff_hot) | | vdd18_late |
 | Bias start-up | to 90 % of its current | 0.13 us | 0.47 us (ss_cold) | at most 1.0 us | start |
@@ -184,7 +193,7 @@ the amplifier, buffer, compensation capacitor and divider extracted.
 | PSRR | 100 kHz, heavy, 3 mA | 46.8 dB | 42.0 dB (ff_hot) | at least 30 dB (stretch) | psrr |
 | Ground current | light, no load | 14.2 uA | | at most 40 uA | iq |
 | Ground current | heavy, 0.5 mA | 122.6 uA | | at most 150 uA | iq |
-| Shutdown current | | | 0.30 uA (ff_hot) | at most 2 uA | shdn |
+| Shutdown current, from VIN | EN low; the VDD18 current is not included | | 0.30 uA (ff_hot) | at most 2 uA | shdn |
 | Dropout | 10 mA, output 1 % low | | 100 mV (ss_cold) | at most 350 mV | dropout |
 | Bias start-up | to 90 % of its current | 0.11 us | 0.47 us (ss_cold) | at most 1.0 us | start |
 

@@ -170,10 +170,20 @@ runs of the schematic at the corner named.
      ss_cold instead of 0.47 us, the tail's sigma is 7.2 % and the sink's 12.7 %, and the wake-up
      gives 3.18 us with the hold diode and 3.15 us without it (nominal 2.58 us). Kept without
      the hold diode.
-  The row stays unmet at 3.15 us. In every sample the output stalls near 3.15 V for about 0.3 us
-  at the end of the ramp: FB leads 4/11 of VOUT by about 90 mV during the ramp through the
-  divider's feed-forward capacitor, so the loop meets REF 0.25 V early and finishes the wake-up
-  unboosted. That is the next change to make, at its cause.
+  After attempt 4 every sample stalled near 3.15 V for about 0.3 us at the end of the ramp, with
+  FB up to 87 mV above 4/11 of VOUT (nominal at ss_cold: 2.58 us, against 2.16 us for the model).
+  A copy of the nominal run with zero-volt sources in the FB, PGT and PGH connections showed where
+  the charge came from: the amplifier's input drew at most 29 nA, but the power-good comparator's
+  PGT input pushed up to 171 nA into the divider between 2.8 and 3.3 us, as PGT climbed through
+  VREF. Its pair (W 20 L 5) sat in a well on its 1 uA tail, and the tail had to carry that well up
+  the ramp. On copies of the run: a 250 fF MIM from FB to VSS gave 2.22 us (200 fF 2.54 us) and
+  cost 10 deg of margin in the heavy configuration at 100 uA; a feed-forward capacitor of 3 x 3 to
+  5 x 5 um instead of 7.4 x 8.6 um gave 2.50 to 2.52 us; the comparator pair's well on VIN gave
+  2.29 us, with the PGT current at most 52 nA. The last is kept, in insera_pgcomp, which is not
+  drawn; the rest of FB's lead on the ramp (up to about 70 mV at ss_cold) is the feed-forward
+  capacitor against an input capacitance that rides on the amplifier's tail. With it
+  `signoff sim wake --samples 30` at ss_cold gives a mean + 3 sigma of 2.62 us (samples 2.05 to
+  2.51 us, sigma 0.106 us, nominal 2.29 us), and the row is met.
 
 ## Supply events (release 2)
 
@@ -396,6 +406,17 @@ runs of the schematic at the corner named.
   SPICE_USERINIT_DIR pointing at the run's spice folder.
 - **Layout of the divider.** 110 units cannot put the 3-unit leg's centroid on a full grid, so the
   array is 3 x 37 with a dummy at the centre unit, and every leg is centred on it.
+- **Start of the regulation benches.** reg_light and reg_heavy start from their operating point.
+  With the bias core of d47a653 one mismatch sample of reg_heavy at ff_hot solved to the
+  supervisor's bias core at zero current, with its one-shot start-up spent (the timer's capacitor
+  charged by leakage), so SUP_OK held the regulator off and the output read -0.61 V (mean - 3 sigma
+  1.02 V). In the light range the solve fell back from gmin stepping and started the output 0.1 V
+  high with the pass gate at VIN, which the loop at 10 uA had not pulled back by the first window
+  (3.263 V at ss_cold, 5.5 V in the CI run of e21b39a). A .nodeset on the core's bias node did not
+  hold under signoff's HSPICE mode, and an .ic on VOUT railed the amplifier at ss_cold, 3.8 V
+  (3.424 V). Both benches now hold the core's bias node at a running level for the operating point
+  (.ic) and start the solve from the output at its set value (.nodeset). The zero-current solution
+  of the supervisor's core is a finding of its own (pending).
 
 ## Bias generator
 
@@ -492,4 +513,12 @@ crossings of the specification's ranges (doc/crossings.txt). Every row held exce
   output fingers, whose drains follow VIN through the amplifier's diode load (not run). None was
   kept.
 - **Heavy configuration at 10 uA.** 12 to 22 deg, as at the three corners (pending).
+- **Light wake-up at ss, 125 C, 3.8 V, res and cap low.** wake_light at the six crossings, each at
+  125 C and 3.8 V (signoff sim with benches/crossings/insera.toml, after the power-good pair's well
+  moved to VIN), gives 1.37 to 1.96 us at five of them and 6.78 us at ss_rc_low. After the
+  hand-over to light the pass gate is left low, and once the preload is released the output rises
+  to 3.348 V; the light amplifier, with a 16 mV error, moves the gate back at about 0.08 V/us, so
+  the output is still falling through the bench's final window (3.281 V) and the peak is 1 mV
+  outside the 2 % band around it. With the pair's well on its tail the same deck gave 1.36 us, the
+  peak 1 mV inside the band: the case is marginal either way. On the pending list, not mended.
 - **Amplifier gain at ff and 5.5 V.** 56.4 dB at 27 C, a stretch row, as at ff_hot (pending).
