@@ -3,8 +3,11 @@
 Insera is a 3.3 V linear regulator IP for the floating high-side supply of a half-bridge gate
 driver, on SKY130 with its 5 V (g5v0d10v5) devices. It runs from the bootstrap capacitor (VIN,
 3.8 to 5.5 V above the switch node) and feeds the high-side driver and its 2 nF of decoupling. It
-sleeps at leakage level and wakes to a regulated output in 1.3 to 2.6 us, in a light range (to
-1 mA) or a heavy range (to 10 mA).
+sleeps at leakage level and wakes to a regulated output in a light range (to 1 mA) or a heavy range
+(to 10 mA): in 1.34 to 2.29 us at the three corners, 1.37 to 1.96 us at the crossings run but one,
+and at most 2.51 us over 30 mismatch samples at ss_cold (the datasheet's first paragraph names the
+runs). The one case fails: a light wake-up at 10 uA at ss, 125 C, 3.8 V with low resistance and
+capacitance takes 6.78 us.
 
 A PMOS-input folded-cascode error amplifier drives a segmented PMOS pass device through a PMOS
 source follower. The loop is compensated by indirect feedback: Cc runs from VOUT to the source of
@@ -43,47 +46,49 @@ The error amplifier, buffer, compensation capacitor and divider are drawn in Mag
 from their extracted netlists (capacitance only). The bias, soft start, pass device, comparator,
 supervisor and level shifters are xschem schematics with estimated wire loads. The sequencer is
 SystemVerilog, co-simulated in ngspice through d_cosim, and hardened by the kit's stock OpenROAD
-flow. The figures below come from `.ci/run` on a clean clone of commit e21b39a, read from its
-signoff report. It ended with exit status 0 after 2889 s (48 minutes) on 8 cores that two other
-simulations shared: insera SIGNOFF OPEN, with one own row open, and insera_ea, insera_buf,
-insera_cc and insera_div SIGNOFF PASS. The worst of tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff,
+flow. The figures below come from `.ci/run` on a clean clone of commit 55bf0e0, read from its
+signoff report. It ended with exit status 0 after 4950 s (83 minutes) on 8 cores: insera SIGNOFF
+OPEN, with one own row open, and insera_ea, insera_buf, insera_cc and insera_div SIGNOFF PASS. The
+worst of tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff,
 5.5 V, 125 C) is given where the row applies at every corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.263 to 3.299 V | reg_light, all corners |
+| vout_light (10 uA to 1 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.292 to 3.299 V | reg_light, all corners |
 | vout_heavy (0.5 to 10 mA, VIN 3.8 and 5.5 V) | 3.201 to 3.399 V | 3.292 to 3.299 V | reg_heavy, all corners |
-| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.256 to 3.340 V | reg_light, tt, mean +-3 sigma |
-| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.260 to 3.335 V | reg_heavy, tt, mean +-3 sigma |
-| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 61.4 deg | loop_light, tt, 1 mA |
-| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 62.1 deg | loop_heavy, tt, 10 mA |
-| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 198 mV | load_step, ff_hot |
-| wakeup (heavy, 1 mA) | at most 3.0 us | 2.51 us | wake, ss_cold |
+| vout_light_mismatch (100 uA, 30 samples) | 3.201 to 3.399 V | 3.264 to 3.328 V | reg_light, tt, mean +-3 sigma |
+| vout_heavy_mismatch (3 mA, 30 samples) | 3.201 to 3.399 V | 3.270 to 3.322 V | reg_heavy, tt, mean +-3 sigma |
+| pm_light (10 uA, 100 uA, 1 mA) | at least 45 deg | 60.4 deg | loop_light, tt, 1 mA |
+| pm_heavy (0.5, 3, 10 mA) | at least 45 deg | 60.9 deg | loop_heavy, tt, 10 mA |
+| undershoot (0.5 to 10 mA, 100 ns) | at most 450 mV | 200 mV | load_step, ff_hot |
+| wakeup (heavy, 1 mA) | at most 3.0 us | 2.29 us | wake, ss_cold |
 | dropout (10 mA) | at most 350 mV | 100 mV | dropout, ss_cold |
-| ignd_light (no load) | at most 40 uA | 14.2 uA | iq, tt |
-| ignd_heavy (0.5 mA) | at most 150 uA | 122.6 uA | iq, tt |
-| ishdn | at most 2 uA | 0.30 uA | shdn, ff_hot |
-| bias_startup | at most 1.0 us | 0.47 us | start, ss_cold |
+| ignd_light (no load, output settled) | at most 40 uA | 20.2 uA | iq, tt |
+| ignd_heavy (0.5 mA) | at most 150 uA | 125.1 uA | iq, tt |
+| ishdn (from VIN; the VDD18 current is not included) | at most 2 uA | 0.30 uA | shdn, ff_hot |
+| bias_startup | at most 1.0 us | 0.30 us | start, ss_cold |
 | function_typical, function | at most 3 % | 0.19 % | func, ff_hot |
-| model_wakeup (model against transistors) | at most 15 % | 5.9 % | model, ss_cold |
+| model_wakeup (model against transistors) | at most 15 % | 7.7 % | model, tt |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | seq_sim |
 | sequencer_setup, sequencer_hold (8 MHz, 5 % derate) | at least 0 ns | 102.5 ns, 0.156 ns | seq_flow, slow and fast |
 | sequencer_route | 0 | 0 | seq_flow |
-| line_step (stretch) | at most 60 mV | 12.7 mV | line, ff_hot |
-| psrr_100k (stretch) | at least 30 dB | 42.0 dB | psrr, ff_hot |
+| line_step (stretch) | at most 60 mV | 9.7 mV | line, tt |
+| psrr_100k (stretch) | at least 30 dB | 34.1 dB | psrr, ff_hot |
 
 The design review's own rows are in `signoff/insera.toml`, and every one but the heavy
 configuration's margin at light loads is met in the same run. Under mismatch at ss_cold and ff_hot
-the output stays within 3.253 to 3.346 V (light) and 3.257 to 3.338 V (heavy), and a hand-over
-moves it by 32 mV or less. The model's own wake-up time is at most 2.37 us (ss_cold), and its
-light-range wake-up is within 7.7 % of the transistors'. Each drawn block's own configuration ends
+the output stays within 3.260 to 3.335 V (light) and 3.269 to 3.325 V (heavy), and the heavy
+wake-up at ss_cold has a mean + 3 sigma of 2.62 us over 30 samples. In the handover bench, which
+starts from a settled output and drives the controls as the sequencer does, a hand-over moves the
+output by 37.2 mV or less. The model's own wake-up time is at most 2.16 us (ss_cold), and its
+light-range wake-up is within 7.5 % of the transistors'. Each drawn block's own configuration ends
 SIGNOFF PASS with zero DRC errors, an LVS match and its row on the block alone.
 
 Release 2 adds the supervision. The lockout trips at 3.54 to 3.57 V rising and 3.13 to 3.15 V
-falling, SUP_OK follows EN within 0.18 us, and the supervisor draws at most 2.5 uA. In the supply
+falling, SUP_OK follows EN within 0.18 us, and the supervisor draws at most 2.54 uA. In the supply
 events that CI runs (EN before VIN, sags to 3.0 and 3.35 V at 1 mA, a VDD18 dip, VREF ramped and
-open) the output peaks at 3.353 V or less and PG is never high outside the window. A wake-up from
-an output pre-charged to 2.5 or 3.0 V takes at most 2.40 us and peaks at 3.319 V or less.
+open) the output peaks at 3.369 V or less and PG is never high outside the window. A wake-up from
+an output pre-charged to 2.5 or 3.0 V takes at most 2.01 us and peaks at 3.315 V or less.
 
 Five planted faults are caught: Cc returned to the amplifier output (pm_heavy), the divider's tap
 one unit off in its layout (LVS of insera_div), three boost fingers where nine are needed
@@ -91,14 +96,16 @@ one unit off in its layout (LVS of insera_div), three boost fingers where nine a
 the lockout's tap multiplexer with its select lines swapped (the supervisor's rising threshold).
 
 `signoff/pending` lists what is open, and `make test` prints it. One own row is not met: the
-heavy-configuration margin at 10 uA and 100 uA (16 to 21 deg at 10 uA, three recorded attempts).
-The wider grid of `make events` (doc/events.txt) overshoots in 17 of its 54 sags: every sag to
-3.2 V, which leaves the regulator in dropout without a reset, peaks at 3.42 to 3.71 V when VIN is
-recharged in 0.2 or 0.5 us, and so do five of the six light-range sags to 3.35 V. The bottom plate
-of the heavy part of C1 still floats in the light range, and the CI time is above the 30 minutes
-aimed at. vout_light's 3.263 V comes from the first window of reg_light at 10 uA (ss_cold, VIN
-5.5 V), where the bench starts 17 mV high from an unsettled operating point and the light loop has
-not brought the output back yet; that start is on the list too.
+heavy-configuration margin at 10 uA and 100 uA (16.8 to 21.7 deg at 10 uA, three recorded attempts).
+The wider grid of `make events` (doc/events.txt, run on 8f0beac) overshoots in 17 of its 54 sags:
+every sag to 3.2 V, which leaves the regulator in dropout without a reset, peaks at 3.42 to 3.71 V
+when VIN is recharged in 0.2 or 0.5 us, and so do five of the six light-range sags to 3.35 V. The
+light wake-up at ss, 125 C, 3.8 V with low resistance and capacitance takes 6.78 us. The
+power-good pair's well on VIN, which keeps its tail from pushing charge into the divider on the
+wake-up ramp, couples VIN into FB: PSRR at 100 kHz is 34.1 dB, where it was 41.6 dB. The
+supervisor's bias core has a zero-current DC solution with its start-up spent, which the
+regulation benches avoid by holding its bias node for the operating point. The bottom plate of the
+heavy part of C1 still floats in the light range, and the CI time is above the 30 minutes aimed at.
 
 ## Use
 

@@ -3,8 +3,14 @@
 Insera is a 3.3 V linear regulator for the floating high-side supply of a half-bridge gate driver.
 It runs from the bootstrap capacitor, between VIN and the switch node VSS, and supplies the
 high-side driver and its 2 nF of decoupling. In shutdown it draws leakage only and holds its
-output at VSS. When EN rises it reaches a regulated output in 1.3 to 2.6 us in either load range,
-so the driver is ready before its first edge.
+output at VSS. When EN rises it reaches a regulated output (within 2 %) in 1.34 to 2.29 us in either
+load range at the three corners, 1.37 to 1.96 us at the six crossings run (heavy at each crossing's
+own input and temperature, light at 125 C and 3.8 V) but one, and at most 2.51 us over 30 mismatch
+samples of the heavy range at ss_cold (the corners from the clean-clone CI run of 55bf0e0, the
+crossings from signoff sim wake and wake_light with the crossings' corners, the samples from signoff
+sim wake --samples 30, on the same circuit), so the driver is ready before its first edge. The one
+case fails: a light-range wake-up at 10 uA at ss, 125 C, 3.8 V with low resistance and capacitance takes
+6.78 us (see Limits of this release).
 
 The pass device is a g5v0d10v5 PMOS of 2000 um at L 0.5 um in five binary-weighted segments
 (125, 125, 250, 500 and 1000 um). The light range uses the first segment and lower amplifier
@@ -121,8 +127,7 @@ falls near 104.8 %. Above the upper threshold an NMOS on VOUT sinks current, dri
 that it holds the output at the threshold without ringing. The clamp bench (pgcomp_check) reads it
 while the clamp pulls a 2 nF output back from 3.6 V, with the comparator tripped from the start and
 its bias from an ideal 1 uA source: 29.4 mA at ss_cold, 36.7 mA at tt and 36.1 mA at ff_hot, at
-3.55 V (signoff sim pgcomp_check on d47a653). That is a pull-back figure, not a
-holding current: the current that holds the output at 3.55 V from the core's own bias, at a 3.8 V
+3.55 V (the clean-clone CI run of 55bf0e0). That is a pull-back figure, not a holding current: the current that holds the output at 3.55 V from the core's own bias, at a 3.8 V
 input in particular, is not measured by any bench of this project.
 The clamp is off inside the window and in shutdown, apart from its brief conduction at shutdown
 entry (see Operation).
@@ -164,7 +169,7 @@ values.csv). The worst column is the worst of the three corners, or the corner n
 | Wake-up peak | from a 2.5 V pre-charged output, heavy, 1 mA | 3.31 V | 3.64 V (ff_hot) | | wake_precharged |
 | Hand-over excursion | either way, 10 uA, 300 uA, 1 mA, from a settled output, controls driven as the sequencer drives them | 25.6 mV | 27.5 mV (ff_hot) | | handover |
 | Dropout | 10 mA, output 1 % low | | 99 mV (ss_cold) | at most 350 mV | dropout |
-| Ground current | light, no load | 15.0 uA | | at most 40 uA | iq |
+| Ground current | light, no load | read before the output had settled; see Release 2 | | at most 40 uA | iq |
 | Ground current | heavy, 0.5 mA | 120 uA | | at most 150 uA | iq |
 | Shutdown current, from VIN | EN low; the VDD18 current is not included | | 0.19 uA (ff_hot) | at most 2 uA | shdn |
 | Output in shutdown | unloaded | 0.18 mV | 14.7 mV (ff_hot) | | shdn |
@@ -178,24 +183,28 @@ values.csv). The worst column is the worst of the three corners, or the corner n
 ### Release 2
 
 The supervisor, the window comparator with its clamp, the soft start, C1 on VIN, the amplifier's
-input pair in its own well and the keepers of the comparator tails changed the circuit after the
-table above was made. These figures come from `.ci/run` on a clean clone of commit e21b39a, with
-the amplifier, buffer, compensation capacitor and divider extracted.
+input pair in its own well, the keepers of the comparator tails, the bias core in four-unit groups,
+the stiffer soft start, the follower split with the range and the power-good pair's well on VIN
+changed the circuit after the table above was made. These figures come from `.ci/run` on a clean
+clone of commit 55bf0e0, with the amplifier, buffer, compensation capacitor and divider extracted.
 
 | Parameter | Conditions | tt | Worst | Limit | Bench |
 |---|---|---|---|---|---|
-| Wake-up time | EN to within 2 %, heavy, 1 mA | 1.76 us | 2.51 us (ss_cold) | at most 3.0 us | wake |
-| Wake-up time | light, 10 uA | 1.75 us | 2.49 us (ss_cold) | at most 3.0 us | wake_light, run by the model bench |
-| Wake-up time | from 2.5 V and 3.0 V, heavy, 1 mA | 1.85 us | 2.40 us (ss_cold) | at most 3.0 us | wake_precharged |
-| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.319 V | 3.319 V (tt) | at most 3.40 V | wake_precharged |
-| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 182 mV | 198 mV (ff_hot) | at most 450 mV | load_step |
-| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 11.8 mV | 12.7 mV (ff_hot) | at most 60 mV (stretch) | line |
-| PSRR | 100 kHz, heavy, 3 mA | 46.8 dB | 42.0 dB (ff_hot) | at least 30 dB (stretch) | psrr |
-| Ground current | light, no load | 14.2 uA | | at most 40 uA | iq |
-| Ground current | heavy, 0.5 mA | 122.6 uA | | at most 150 uA | iq |
+| Wake-up time | EN to within 2 %, heavy, 1 mA | 1.64 us | 2.29 us (ss_cold) | at most 3.0 us | wake |
+| Wake-up time | heavy, 1 mA, mean + 3 sigma of 30 mismatch samples | | 2.62 us (ss_cold; the samples 2.05 to 2.51 us in signoff sim wake --samples 30) | at most 3.0 us | wake |
+| Wake-up time | light, 10 uA | 1.63 us | 2.26 us (ss_cold) | at most 3.0 us | wake_light, run by the model bench |
+| Wake-up time | light, 10 uA, 125 C, 3.8 V | 1.65 us | 1.65 us (tt) | at most 3.0 us | wake_light |
+| Wake-up time | from 2.5 V and 3.0 V, heavy, 1 mA | 1.58 us | 2.01 us (ss_cold) | at most 3.0 us | wake_precharged |
+| Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.314 V | 3.314 V (ss_cold) | at most 3.40 V | wake_precharged |
+| Hand-over excursion | either way, 10 uA, 300 uA, 1 mA, from a settled output, controls driven as the sequencer drives them | 35.0 mV | 37.2 mV (ss_cold, to light at 1 mA) | at most 50 mV | handover |
+| Undershoot | heavy, 0.5 to 10 mA in 100 ns | 183 mV | 200 mV (ff_hot) | at most 450 mV | load_step |
+| Line transient | VIN 4 to 5.5 V in 10 us, both ranges | 9.7 mV | 9.7 mV (tt) | at most 60 mV (stretch) | line |
+| PSRR | 100 kHz, heavy, 3 mA | 34.4 dB | 34.1 dB (ff_hot) | at least 30 dB (stretch) | psrr |
+| Ground current | light, no load, output settled at its set value | 20.2 uA | | at most 40 uA | iq |
+| Ground current | heavy, 0.5 mA | 125.1 uA | | at most 150 uA | iq |
 | Shutdown current, from VIN | EN low; the VDD18 current is not included | | 0.30 uA (ff_hot) | at most 2 uA | shdn |
 | Dropout | 10 mA, output 1 % low | | 100 mV (ss_cold) | at most 350 mV | dropout |
-| Bias start-up | to 90 % of its current | 0.11 us | 0.47 us (ss_cold) | at most 1.0 us | start |
+| Bias start-up | to 90 % of its current | 0.17 us | 0.30 us (ss_cold) | at most 1.0 us | start |
 
 | Parameter | Conditions | Figure | Limit | Run |
 |---|---|---|---|---|
@@ -204,12 +213,12 @@ the amplifier, buffer, compensation capacitor and divider extracted.
 | Supervisor current | enabled | 1.26 to 2.54 uA | at most 3 uA | sup_check, three corners |
 | Supervisor current | BIAS_EN low | 52 nA (ff_hot) | at most 100 nA | sup_check |
 | VDD18 check | falling, rising, rising delay | 1.36 to 1.38 V, 1.51 to 1.54 V, 0.67 to 1.01 us | | sup_check, three corners |
-| Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.311 V (tt), 3.312 V (ss_cold), 3.307 V (ff_hot) | at most 3.40 V | en_before_vin |
-| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.314 to 3.341 V (tt), 3.312 to 3.324 V (ss_cold), 3.307 to 3.353 V (ff_hot) | at most 3.40 V | sag |
+| Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.315 V (tt), 3.315 V (ss_cold), 3.313 V (ff_hot) | at most 3.40 V | en_before_vin |
+| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.343 to 3.351 V (tt), 3.315 V (ss_cold), 3.360 to 3.369 V (ff_hot) | at most 3.40 V | sag |
 | PG faults | EN before VIN, sags, VREF open, VREF ramp | 0 | 0 | en_before_vin, sag, vref_open, vref_ramp |
-| Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.302 V (tt), 3.300 V (ss_cold), 3.308 V (ff_hot); 3.293 to 3.296 V after the wake-up | at most 3.40 V | vdd18_dip |
+| Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.299 V (tt), 3.297 V (ss_cold), 3.296 V (ff_hot); 3.294 to 3.296 V after the wake-up | at most 3.40 V | vdd18_dip |
 | Input current, VDD18 lost | 45 to 50 us after VDD18 fails, EN high | 0.02 uA (tt), 0.23 uA (ff_hot) | at most 2 uA | vdd18_lost |
-| Output clamp | VOUT 3.55 V | 29.4 mA (ss_cold) to 36.7 mA (tt) | at least 25 mA | pgcomp_check, three corners (schematic) |
+| Output clamp | VOUT 3.55 V, pulling 2 nF back from 3.6 V with an ideal 1 uA bias | 29.4 mA (ss_cold) to 36.7 mA (tt) | at least 25 mA | pgcomp_check, three corners (schematic) |
 | Upper trip | PGH against VREF, rising | 1.0 to 3.7 mV | | pgcomp_check, three corners (schematic) |
 
 The second table comes from the same run. The wider grid of `make events` on commit 8f0beac
@@ -340,24 +349,24 @@ from an output pre-charged to 3.0 V.
 
 | Corner | Heavy wake-up, model / transistors | Light wake-up, model / transistors | Peak from 3.0 V, model against transistors |
 |---|---|---|---|
-| tt | 1.691 / 1.758 us (3.83 %) | 1.685 / 1.748 us (3.61 %) | -18.2 mV |
-| ss_cold | 2.367 / 2.515 us (5.90 %) | 2.359 / 2.492 us (5.32 %) | -8.7 mV |
-| ff_hot | 1.264 / 1.341 us (5.72 %) | 1.219 / 1.321 us (7.68 %) | -6.1 mV |
+| tt | 1.516 / 1.643 us (7.70 %) | 1.506 / 1.628 us (7.51 %) | -12.4 mV |
+| ss_cold | 2.164 / 2.290 us (5.51 %) | 2.157 / 2.265 us (4.76 %) | -12.1 mV |
+| ff_hot | 1.369 / 1.382 us (0.93 %) | 1.391 / 1.341 us (3.77 %) | -11.6 mV |
 
-The limits are 15 % for both wake-ups and 50 mV for the peak. The figures come from
-`signoff sim signoff/insera.toml model model_time --corner tt,ss_cold,ff_hot` of commit 50a5cff. The goal of
-5 % is not met at ss_cold and ff_hot. The light wake-up is decided by its heavy first part, which
-the model ends early by as much as the heavy wake-up. After the preload's release at ff_hot the
-transistors' output rises to 3.341 V and the model's to 3.309 V, both inside the band. Most of
-the difference comes from the follower, whose level shift drops from 0.72 to 0.61 V when its
-current falls to the light value at the hand-over, where the model keeps the heavy range's shift.
+The limits are 15 % for both wake-ups and 50 mV for the peak. The figures come from the model
+bench in the clean-clone CI run of 55bf0e0. The goal of 5 % is not met at tt and, for the heavy
+wake-up, at ss_cold. The light wake-up is decided by its heavy first part, which the model ends
+early by about as much as the heavy wake-up. The model has no charge from the power-good
+comparator's inputs into the divider and no lead of FB on the ramp, and reaches the end of the
+ramp about 0.1 us before the transistors at tt.
 
 The model does not cover line transients or PSRR, noise, or temperature within a run.
 
 ## Limits of this release
 
 - The output sits 1 to 8 mV below 3.3 V over line, load and corners.
-- In the heavy configuration the loop margin is 16 to 20 deg at 10 uA, and 31 deg at 100 uA at ff_hot.
+- In the heavy configuration the loop margin is 16.8 to 21.7 deg at 10 uA, and 36.4 deg at 100 uA at
+  ff_hot (CI run of 55bf0e0).
   The heavy range is specified from 0.5 mA, the preload covers the wake-up, and a hand-over at
   10 uA moves the output by 22 mV or less.
 - The amplifier's DC gain is 54 dB at ff_hot (73 dB at tt), where the output-side load cascode
@@ -367,6 +376,15 @@ The model does not cover line transients or PSRR, noise, or temperature within a
 - The bottom plate of the heavy part of C1 floats in the light range, so a hand-over to heavy after
   a load step in the light range moves the output by up to about 50 mV at ff_hot (a hand-over
   bench with a history, not kept in the project).
+- A light-range wake-up at 10 uA at ss, 125 C, 3.8 V with low resistance and capacitance takes
+  6.78 us against 3 us (signoff sim wake_light with the crossings' corners): after the hand-over
+  and the preload's release the output peaks at 3.348 V, 1 mV above the 2 % band around the
+  bench's final value, while the light loop pulls the overshoot back at about 6 mV/us. The five
+  other crossings at 125 C and 3.8 V give 1.37 to 1.96 us.
+- PSRR at 100 kHz is 34.1 to 34.4 dB (the stretch row asks 30 dB): the power-good pair's well on
+  VIN couples VIN into the PGT tap and so into FB. With the well on the pair's tail it was 41.6 dB
+  at ff_hot (CI run of d47a653), but the tail then pushed charge into the divider on the wake-up
+  ramp. A sag to 3.0 V at ff_hot now peaks at 3.369 V (at most 3.40 V).
 - The supervisor's VDD18 check works at its thresholds only while the regulator is enabled. With
   EN low its bias-free detector forces the up-shifters low only once VDD18 is below about 0.7 to
   1.0 V, which the up-shifters' own hold devices cover.

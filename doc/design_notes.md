@@ -183,7 +183,10 @@ runs of the schematic at the corner named.
   drawn; the rest of FB's lead on the ramp (up to about 70 mV at ss_cold) is the feed-forward
   capacitor against an input capacitance that rides on the amplifier's tail. With it
   `signoff sim wake --samples 30` at ss_cold gives a mean + 3 sigma of 2.62 us (samples 2.05 to
-  2.51 us, sigma 0.106 us, nominal 2.29 us), and the row is met.
+  2.51 us, sigma 0.106 us, nominal 2.29 us), and the row is met. The well on VIN has a cost,
+  which the clean-clone CI run of 55bf0e0 showed: it couples VIN into PGT and so into FB, so PSRR
+  at 100 kHz fell from 41.6 dB (ff_hot, CI run of d47a653) to 34.1 dB (the stretch row asks 30 dB)
+  and a sag to 3.0 V at ff_hot peaks at 3.369 V instead of at most 3.346 V (pending).
 
 ## Supply events (release 2)
 
