@@ -212,7 +212,7 @@ Each fault found is listed with the fix taken and the row or run of this project
        follower's Vsg stepped at the hand-over.
      - high
      - Soft start at 50 kOhm and 4 pF; follower halves, one cut with range_hi.
-     - Own row ``wake_light_hot_low_input``
+     - Own row ``wake_light_hot_low_input``; at ss with low R and C still 6.78 us (pending)
    * - R6 case 2. Heavy wake-up at ss_cold under mismatch: mean + 3 sigma 3.76 us.
      - high
      - Sinks above the boosted tail, bias core in four-unit groups, sink line kicked, power-good
