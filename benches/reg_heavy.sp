@@ -22,7 +22,8 @@ il vout 0 pwl(0 0.5m 10u 0.5m 10.1u 3m 20u 3m 20.1u 10m)
 * with its one-shot start-up spent (a mismatch sample at ff_hot), or in the light range an output
 * 0.1 V high with the pass gate at VIN, which the loop at 10 uA takes longer than the first
 * window to pull back. The core's bias node is held at a running level for the operating point
-* only, and the solve starts from the output at its set value.
+* only, and the solve starts from the output at its set value. Where gmin and source stepping
+* still fail, ngspice's transient fallback drops that start (some mismatch samples, pending).
 .ic v(xdut.xsup.vbn)=0.78
 .nodeset v(vout)=3.298
 
