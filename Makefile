@@ -10,7 +10,7 @@ XSCHEM_RC := xschem/xschemrc
 
 include rtl/rtl.mk
 
-.PHONY: all tools netlists layout func plots layout_plots crossings events seq_flow seq_sim timing unit signoff test clean
+.PHONY: all tools netlists layout func plots layout_plots crossings wake_light_grid events seq_flow seq_sim timing unit signoff test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -47,6 +47,30 @@ build/layout/%.gds: layout/%.tcl | build/layout
 # WHOLE CIRCUIT AT TT
 func: netlists rtl
 	signoff sim signoff/insera.toml func --corner tt
+
+# LIGHT WAKE-UP GRID
+# wake_light at 10 uA, 100 uA and 1 mA, at 3.8 and 5.5 V and at -40 and 125 C, with typical, slow
+# and fast transistors (the three corners and the crossings ss_rc_low and ff_rc_high, each at those
+# four inputs and temperatures), outside CI, into doc/wake_light_grid.txt. Misses are kept there; a
+# run that signoff cannot finish stops the target.
+WAKE_LIGHT_CORNERS := tt,ss_cold,ff_hot,ss_rc_low,ff_rc_high
+WAKE_LIGHT_LOADS := 1e-5 1e-4 1e-3
+WAKE_LIGHT_JOBS ?= 7
+
+wake_light_grid: netlists layout rtl
+	rm -rf build/wake_light_grid && mkdir -p build/wake_light_grid
+	for load in $(WAKE_LIGHT_LOADS); do \
+	  log=build/wake_light_grid/$$load.txt; \
+	  signoff sim benches/crossings/insera.toml wake_light --corner $(WAKE_LIGHT_CORNERS) \
+	    --at vdd=3.8,5.5 --at temp=-40,125 --at iload=$$load -j $(WAKE_LIGHT_JOBS) --out build/wake_light_grid/$$load >$$log 2>&1; \
+	  status=$$?; if [ $$status -eq 1 ]; then echo "A row missed (exit status 1)." >>$$log; \
+	  elif [ $$status -ne 0 ]; then echo "ERROR: signoff sim ended with status $$status" >>$$log; fi; \
+	done
+	{ echo "Written by make wake_light_grid: signoff sim wake_light with benches/crossings/insera.toml,"; \
+	  echo "corners $(WAKE_LIGHT_CORNERS), each at VIN 3.8 and 5.5 V and -40 and 125 C. Every line that"; \
+	  echo "signoff printed is kept, misses too."; \
+	  for load in $(WAKE_LIGHT_LOADS); do echo; echo "== iload $$load"; grep -v '^Not a sign-off' build/wake_light_grid/$$load.txt; done; } >doc/wake_light_grid.txt
+	! grep -q '^ERROR' doc/wake_light_grid.txt
 
 # DATASHEET PLOTS
 # The PNG files in doc/ are made by doc/plots.py from these runs.

@@ -1,4 +1,5 @@
-Insera wake_light: wake-up in the light range at 10 uA
+Insera wake_light: wake-up in the light range, at 10 uA unless iload is set
+.param iload=10u
 .include $ROOT/spice/insera_reg.spice
 .include $ROOT/spice/insera_core.spice
 .include $ROOT/spice/insera_seq_cosim.spice
@@ -18,7 +19,7 @@ cpg pg 0 10f
 
 * LOAD
 cl vout 0 2n
-vload set 0 0.01
+vload set 0 {iload * 1e3}
 xload vout 0 set load_sink
 .ic v(vout)=0
 

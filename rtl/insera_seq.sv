@@ -31,12 +31,16 @@ module insera_seq
   localparam int HEAVY_WAIT    = 2;   // range_hi to seg_en[1]
   localparam int SEGMENT_TICKS = 4;   // between segment steps of a hand-over
   localparam int PRELOAD_TAIL  = 2;
+  localparam int FADE_SHIFT    = 4;   // the fading preload's duty falls by 1/16 of itself a tick
   localparam int PG_FILTER     = 8;
 
   state_t     state, state_next;
   logic [4:0] count;                  // ticks spent in the present state, saturating
   logic [4:0] wake_count;             // ticks since the start of Ramp or of a recovery
   logic [1:0] tail_count;
+  logic       preload_hold;           // the wake-up's preload, fully on
+  logic [7:0] fade_duty;              // duty of the fading preload, in 1/256
+  logic [7:0] fade_phase;             // its sigma-delta accumulator
   logic [$clog2(PG_FILTER)-1:0] low_count;
   logic       regulated;              // pg has risen since the last Boost
 
@@ -90,7 +94,9 @@ module insera_seq
     end
 
   logic enabled, heavy_request, comparator, boost_done, waking, handing_over, regulating_next;
-  logic power_lost, range_hi_next, wake_preload;
+  logic power_lost, range_hi_next, wake_preload, preload_end, preload_hold_next, fade_cut;
+  logic [7:0] fade_step;
+  logic [8:0] fade_sum;
 
   assign enabled       = enable_sync[1];
   assign heavy_request = range_sync[1];
@@ -150,10 +156,27 @@ module insera_seq
       range_hi_next = 1'b0;
   end
 
-  // The preload belongs to the wake-up alone. A recovery from On runs without it.
-  assign wake_preload = preload && state != ON
+  // PRELOAD
+  // The preload belongs to the wake-up alone and holds two ticks past the hand-over that ends it.
+  // Hand-overs from On run without it: switching the preload in either range moves the output more
+  // than the segment steps do.
+  assign wake_preload = preload_hold && state != ON
                         && (state_next == SEGMENTS || state_next == BOOST || state_next == SETTLE
                             || state_next == TO_LIGHT);
+  assign preload_end       = handing_over && state_next == ON && preload_hold;
+  assign preload_hold_next = preload_end || state_next == RAMP || wake_preload
+                             || (tail_count > 1 && state_next == ON);
+
+  // It then fades rather than steps off. A first-order sigma-delta switches it at a duty that starts
+  // at 255/256 and loses 1/16 of itself each tick (one step at least), so the 0.2 mA leaves with a
+  // time constant of 16 ticks (2 us) and is gone 67 ticks after the hold ends. At 10 uA in the light
+  // range the loop, whose speed falls with the pass current, follows that decay; a step lifted the
+  // output by up to 50 mV, turned the pass device off and took the loop 20 us to settle. The output
+  // capacitor averages the pulses: one tick of 0.2 mA is 12.5 mV on 2 nF. The fade runs only while
+  // the sequencer regulates, so a recovery, which runs without the preload, or Off cuts it.
+  assign fade_cut  = !regulating_next;
+  assign fade_sum  = {1'b0, fade_phase} + fade_duty;
+  assign fade_step = (fade_duty >> FADE_SHIFT) != 0 ? fade_duty >> FADE_SHIFT : 8'd1;
 
   // STATE AND CONTROLS
   always_ff @(posedge CLK or negedge run_n)
@@ -162,11 +185,11 @@ module insera_seq
       count      <= '0;
       wake_count <= '0;
       tail_count <= '0;
+      preload_hold <= 1'b0;
       boost      <= 1'b0;
       range_hi   <= 1'b0;
       gate_en    <= 1'b0;
       seg_en     <= '0;
-      preload    <= 1'b0;
     end else begin
       state      <= state_next;
       count      <= state_next != state ? '0 : count == '1 ? count : count + 1'b1;
@@ -188,16 +211,22 @@ module insera_seq
       else if (state_next == ON || state_next == BOOST || state_next == SETTLE)
         seg_en <= range_hi_next ? 5'b11111 : 5'b00001;
 
-      // Preload covers the wake-up and holds two ticks past the hand-over that ends it. Hand-overs
-      // from On run without it: switching the preload in either range moves the output more than the
-      // segment steps do.
-      if (handing_over && state_next == ON && preload) begin
-        tail_count <= 2'(PRELOAD_TAIL);
-        preload    <= 1'b1;
-      end else begin
-        tail_count <= tail_count != 0 ? tail_count - 1'b1 : '0;
-        preload    <= state_next == RAMP || wake_preload || (tail_count > 1 && state_next == ON);
-      end
+      tail_count   <= preload_end ? 2'(PRELOAD_TAIL) : tail_count != 0 ? tail_count - 1'b1 : '0;
+      preload_hold <= preload_hold_next;
+    end
+
+  // PRELOAD OUTPUT
+  // The held preload, or after it the fade's carry. The accumulator starts at one half, so the fade's
+  // first pulse follows the hold with one tick off.
+  always_ff @(posedge CLK or negedge run_n)
+    if (!run_n) begin
+      fade_duty  <= '0;
+      fade_phase <= '0;
+      preload    <= 1'b0;
+    end else begin
+      fade_duty  <= preload_hold ? '1 : fade_cut || fade_duty <= fade_step ? '0 : fade_duty - fade_step;
+      fade_phase <= preload_hold ? 8'h80 : fade_sum[7:0];
+      preload    <= preload_hold_next || (!preload_hold && !fade_cut && fade_sum[8]);
     end
 
   // POWER GOOD

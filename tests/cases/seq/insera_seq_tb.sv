@@ -18,6 +18,7 @@ module insera_seq_tb;
   localparam int LAST_EDGE = 255;
 
   logic [10:0] trace [0:LAST_EDGE];
+  logic        hold_trace [0:LAST_EDGE];  // the sequencer's held preload, inside the fade's output
   int          edge_count = 0;
   int          failures = 0;
   int          unknown_outputs = 0;
@@ -32,6 +33,7 @@ module insera_seq_tb;
     if (EN && edge_count < LAST_EDGE) begin
       edge_count++;
       trace[edge_count] = outputs;
+      hold_trace[edge_count] = dut.preload_hold;
     end
   end
 
@@ -40,6 +42,21 @@ module insera_seq_tb;
       if (trace[n][index] === value)
         return n;
     return -1;
+  endfunction
+
+  function automatic int first_hold(logic value, int from);
+    for (int n = from; n <= edge_count; n++)
+      if (hold_trace[n] === value)
+        return n;
+    return -1;
+  endfunction
+
+  function automatic int high_ticks(int index, int from, int to);
+    int count = 0;
+    for (int n = from; n <= to; n++)
+      if (trace[n][index] === 1'b1)
+        count++;
+    return count;
   endfunction
 
   function automatic int changes(int index, int from, int to);
@@ -78,8 +95,10 @@ module insera_seq_tb;
     RANGE = range_value;
     SUP_OK = supply_good;
     repeat (3) @(negedge CLK);
-    for (int n = 0; n <= LAST_EDGE; n++)
+    for (int n = 0; n <= LAST_EDGE; n++) begin
       trace[n] = 'x;
+      hold_trace[n] = 'x;
+    end
     trace[0] = '0;
     edge_count = 0;
     #20 EN = 1'b1;
@@ -193,7 +212,7 @@ module insera_seq_tb;
     wake(1'b0);
     after_edge(12);
     PGCMP = 1'b1;
-    after_edge(40);
+    after_edge(110);
     expect_wake("light wake", 16);
     expect_edge("light wake pg rise", first_edge(PG, 1), 20);
     expect_edge("light wake seg4 fall", first_edge(SEG4, 0, 9), 20);
@@ -202,6 +221,15 @@ module insera_seq_tb;
     expect_edge("light wake seg1 fall", first_edge(SEG1, 0, 6), 32);
     expect_edge("light wake range_hi fall", first_edge(RANGE_HI, 0, 3), 33);
     expect_edge("light wake preload fall", first_edge(PRELOAD, 0, 5), 35);
+    expect_edge("light wake preload hold fall", first_hold(1'b0, 5), 35);
+    // The fade from edge 36: duty 255/256 losing 1/16 a tick, 10, 4, 2 and 1 high ticks in the
+    // first four windows of 16, and its last pulse on edge 88.
+    expect_true("light wake fade, edges 36 to 51", high_ticks(PRELOAD, 36, 51) == 10);
+    expect_true("light wake fade, edges 52 to 67", high_ticks(PRELOAD, 52, 67) == 4);
+    expect_true("light wake fade, edges 68 to 83", high_ticks(PRELOAD, 68, 83) == 2);
+    expect_true("light wake fade, edges 84 to 99", high_ticks(PRELOAD, 84, 99) == 1);
+    expect_edge("light wake fade, first pulse", first_edge(PRELOAD, 1, 36), 36);
+    expect_edge("light wake fade ends", first_edge(PRELOAD, 1, 89), -1);
     expect_edge("light wake seg0 stays", first_edge(SEG0, 0, 5), -1);
 
     // Hand-over to light and back to heavy while On
@@ -213,7 +241,7 @@ module insera_seq_tb;
     after_edge(50);
     RANGE = 1'b1;
     after_edge(75);
-    expect_edge("hand-overs run without preload", first_edge(PRELOAD, 1, 31), -1);
+    expect_edge("hand-overs run without preload", first_hold(1'b1, 31), -1);
     expect_edge("to light seg4 fall", first_edge(SEG4, 0, 10), 33);
     expect_edge("to light seg3 fall", first_edge(SEG3, 0, 9), 37);
     expect_edge("to light seg2 fall", first_edge(SEG2, 0, 8), 41);
@@ -240,7 +268,7 @@ module insera_seq_tb;
     expect_edge("late heavy range_hi rise", first_edge(RANGE_HI, 1, 46), 47);
     expect_edge("late heavy seg1 rise", first_edge(SEG1, 1, 45), 49);
     expect_edge("late heavy seg4 rise", first_edge(SEG4, 1, 33), 61);
-    expect_edge("late heavy without preload", first_edge(PRELOAD, 1, 31), -1);
+    expect_edge("late heavy without preload", first_hold(1'b1, 31), -1);
 
     // RANGE falls during a hand-over to heavy: the hand-over to light follows at once
     wake(1'b0);
@@ -256,7 +284,7 @@ module insera_seq_tb;
     expect_edge("reversal seg4 fall", first_edge(SEG4, 0, 47), 48);
     expect_edge("reversal range_hi fall", first_edge(RANGE_HI, 0, 33), 61);
     expect_edge("reversal preload fall", first_edge(PRELOAD, 0, 5), 29);
-    expect_edge("reversal without preload", first_edge(PRELOAD, 1, 29), -1);
+    expect_edge("reversal without preload", first_hold(1'b1, 29), -1);
 
     // pg deglitch: 7 low samples of the synchronized comparator keep pg, 8 clear it on the 8th
     wake(1'b1);
@@ -275,7 +303,8 @@ module insera_seq_tb;
     expect_edge("recovery boost rise", first_edge(BOOST, 1, 10), 60);
     expect_edge("recovery boost fall", first_edge(BOOST, 0, 60), 62);
     expect_edge("pg back after Settle", first_edge(PG, 1, 60), 66);
-    expect_edge("recovery without preload", first_edge(PRELOAD, 1, 21), -1);
+    expect_edge("recovery without preload", first_hold(1'b1, 21), -1);
+    expect_edge("recovery cuts the fade", first_edge(PRELOAD, 1, 60), -1);
     expect_true("recovery keeps every segment", changes(SEG4, 9, 70) == 0 && changes(SEG1, 6, 70) == 0
                 && changes(GATE_EN, 5, 70) == 0 && changes(RANGE_HI, 3, 70) == 0);
 
@@ -317,7 +346,8 @@ module insera_seq_tb;
     expect_edge("light recovery pg rise", first_edge(PG, 1, 50), 60);
     expect_true("light recovery keeps the light word", changes(SEG0, 36, 70) == 0 && changes(SEG1, 36, 70) == 0
                 && changes(RANGE_HI, 36, 70) == 0 && !trace[55][SEG1] && trace[55][SEG0] && !trace[55][RANGE_HI]);
-    expect_edge("light recovery without preload", first_edge(PRELOAD, 1, 36), -1);
+    expect_edge("light recovery without preload", first_hold(1'b1, 36), -1);
+    expect_edge("light recovery cuts the fade", first_edge(PRELOAD, 1, 50), -1);
 
     // A recovery that times out: one Boost of 24 ticks, then On with pg low and no second Boost
     wake(1'b1);

@@ -32,7 +32,9 @@ module insera_seq_sim_tb;
   assign ILOAD = load + pulse;
 
   // TRACE
-  // Record n holds the controls 1 ns after the n-th rising clock edge of the run.
+  // Record n holds the controls 1 ns after the n-th rising clock edge of the run. Its preload bit is
+  // the sequencer's held preload: the fade that follows the hold is checked tick by tick in
+  // insera_seq_tb, and the model here takes the sequencer's preload output itself.
   localparam int BIT_PG = 0, BIT_PRELOAD = 1, BIT_SEG0 = 2, BIT_SEG1 = 3, BIT_SEG2 = 4, BIT_SEG3 = 5;
   localparam int BIT_SEG4 = 6, BIT_GATE_EN = 7, BIT_RANGE_HI = 8, BIT_BOOST = 9, BIT_BIAS_EN = 10;
   localparam logic [10:0] ON_HEAVY = 11'b101_1_11111_0_1;
@@ -57,7 +59,7 @@ module insera_seq_sim_tb;
   int unknown_outputs = 0;
 
   assign controls = {regulator.bias_en, regulator.boost, regulator.range_hi, regulator.gate_en,
-                     regulator.seg_en, regulator.preload, PG};
+                     regulator.seg_en, regulator.sequencer.preload_hold, PG};
 
   always @(posedge CLK)
     comparator_sync <= {comparator_sync[0], regulator.pgcmp};

@@ -78,8 +78,14 @@ excursion of its block run, so the steps look larger than the transistor figures
   are spaced so that the loop can walk the pass gate to each new width, since the amplifier slews
   the gate at under 1 V/us at light loads.
 - The preload is on from Ramp to the end of wake-up, and in a light wake-up until two ticks after
-  range_hi falls. Hand-overs from On run without it, because switching it moves the output by more
-  than the segment steps do.
+  range_hi falls. It then fades rather than stepping off: a first-order sigma-delta switches it at
+  a duty that starts at 255/256 and loses 1/16 of itself each tick, so the 0.2 mA leaves with a
+  time constant of 2 us and its last pulse comes 53 ticks (6.6 us) after the hold. The light loop
+  at 10 uA follows that decay, where a step release lifted the output by up to 50 mV and the loop
+  took about 20 us to settle. Each pulse, one tick of 0.2 mA, moves the 2 nF output by 12.5 mV:
+  in a copy of the wake_light run at ss, 125 C, 3.8 V, 10 uA the output rippled by about 12 mV peak
+  to peak while the preload faded. A recovery or Off cuts the fade. Hand-overs from On run without the preload,
+  because switching it moves the output by more than the segment steps do.
 - PG rises on the edge that ends Settle, with the synchronised comparator high. In a light wake-up
   this is the first edge of the hand-over to light, with the output already regulated. PG falls
   only after the comparator has been low for 8 samples in a row, so a gate-driver pulse does not
