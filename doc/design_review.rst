@@ -208,11 +208,11 @@ Each fault found is listed with the fix taken and the row or run of this project
      - A VREF check inside SUP_OK whose threshold (about 0.9 V) comes from the supervisor's bias
        current in a matched res_high_po.
      - Own rows ``vref_ramp_pg`` (PG judged against 2.75 VREF) and ``vref_open_pg``
-   * - R6 case 1. Light wake-up at 10 uA, 125 C, 3.8 V: 7.4 us, as REF rode on TAIL and the
-       follower's Vsg stepped at the hand-over.
+   * - R6 case 1. Light wake-up at 10 uA, 125 C, 3.8 V: 7.4 us; REF rode on TAIL, the follower's
+       Vsg stepped, and the preload's step release outran the light loop.
      - high
-     - Soft start at 50 kOhm and 4 pF; follower halves, one cut with range_hi.
-     - Own row ``wake_light_hot_low_input``; at ss with low R and C still 6.78 us (pending)
+     - Stiffer soft start; follower halves; preload fades over 2 us.
+     - Own row ``wake_light_hot_low_input``; ``make wake_light_grid``
    * - R6 case 2. Heavy wake-up at ss_cold under mismatch: mean + 3 sigma 3.76 us.
      - high
      - Sinks above the boosted tail, bias core in four-unit groups, sink line kicked, power-good

@@ -4,10 +4,10 @@ Insera is a 3.3 V linear regulator IP for the floating high-side supply of a hal
 driver, on SKY130 with its 5 V (g5v0d10v5) devices. It runs from the bootstrap capacitor (VIN,
 3.8 to 5.5 V above the switch node) and feeds the high-side driver and its 2 nF of decoupling. It
 sleeps at leakage level and wakes to a regulated output in a light range (to 1 mA) or a heavy range
-(to 10 mA): in 1.34 to 2.29 us at the three corners, 1.37 to 1.96 us at the crossings run but one,
-and at most 2.51 us over 30 mismatch samples at ss_cold (the datasheet's first paragraph names the
-runs). The one case fails: a light wake-up at 10 uA at ss, 125 C, 3.8 V with low resistance and
-capacitance takes 6.78 us.
+(to 10 mA): in 1.34 to 2.29 us at the three corners, at most 2.51 us over 30 mismatch samples at
+ss_cold, and in the light range at 10 uA, 100 uA and 1 mA in 1.25 to 2.42 us over 3.8 to 5.5 V and
+-40 to 125 C with typical, slow and fast transistors (the datasheet's first paragraph names the
+runs).
 
 A PMOS-input folded-cascode error amplifier drives a segmented PMOS pass device through a PMOS
 source follower. The loop is compensated by indirect feedback: Cc runs from VOUT to the source of
@@ -46,8 +46,8 @@ The error amplifier, buffer, compensation capacitor and divider are drawn in Mag
 from their extracted netlists (capacitance only). The bias, soft start, pass device, comparator,
 supervisor and level shifters are xschem schematics with estimated wire loads. The sequencer is
 SystemVerilog, co-simulated in ngspice through d_cosim, and hardened by the kit's stock OpenROAD
-flow. The figures below come from `.ci/run` on a clean clone of commit 55bf0e0, read from its
-signoff report. It ended with exit status 0 after 4950 s (83 minutes) on 8 cores: insera SIGNOFF
+flow. The figures below come from `.ci/run` on a clean clone of commit 3388745, read from its
+signoff report. It ended with exit status 0 after 5894 s (98 minutes) on 8 cores: insera SIGNOFF
 OPEN, with one own row open, and insera_ea, insera_buf, insera_cc and insera_div SIGNOFF PASS. The
 worst of tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff,
 5.5 V, 125 C) is given where the row applies at every corner.
@@ -70,7 +70,7 @@ worst of tt, ss_cold (ss, 3.8 V, -40 C) and ff_hot (ff,
 | function_typical, function | at most 3 % | 0.19 % | func, ff_hot |
 | model_wakeup (model against transistors) | at most 15 % | 7.7 % | model, tt |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | seq_sim |
-| sequencer_setup, sequencer_hold (8 MHz, 5 % derate) | at least 0 ns | 102.5 ns, 0.156 ns | seq_flow, slow and fast |
+| sequencer_setup, sequencer_hold (8 MHz, 5 % derate) | at least 0 ns | 102.5 ns, 0.149 ns | seq_flow, slow and fast |
 | sequencer_route | 0 | 0 | seq_flow |
 | line_step (stretch) | at most 60 mV | 9.7 mV | line, tt |
 | psrr_100k (stretch) | at least 30 dB | 34.1 dB | psrr, ff_hot |
@@ -81,13 +81,13 @@ the output stays within 3.260 to 3.335 V (light) and 3.269 to 3.325 V (heavy), a
 wake-up at ss_cold has a mean + 3 sigma of 2.62 us over 30 samples. In the handover bench, which
 starts from a settled output and drives the controls as the sequencer does, a hand-over moves the
 output by 37.2 mV or less. The model's own wake-up time is at most 2.16 us (ss_cold), and its
-light-range wake-up is within 7.5 % of the transistors'. Each drawn block's own configuration ends
+light-range wake-up is within 7.8 % of the transistors'. Each drawn block's own configuration ends
 SIGNOFF PASS with zero DRC errors, an LVS match and its row on the block alone.
 
 Release 2 adds the supervision. The lockout trips at 3.54 to 3.57 V rising and 3.13 to 3.15 V
 falling, SUP_OK follows EN within 0.18 us, and the supervisor draws at most 2.54 uA. In the supply
 events that CI runs (EN before VIN, sags to 3.0 and 3.35 V at 1 mA, a VDD18 dip, VREF ramped and
-open) the output peaks at 3.369 V or less and PG is never high outside the window. A wake-up from
+open) the output peaks at 3.373 V or less and PG is never high outside the window. A wake-up from
 an output pre-charged to 2.5 or 3.0 V takes at most 2.01 us and peaks at 3.315 V or less.
 
 Five planted faults are caught: Cc returned to the amplifier output (pm_heavy), the divider's tap
@@ -100,7 +100,6 @@ heavy-configuration margin at 10 uA and 100 uA (16.8 to 21.7 deg at 10 uA, three
 The wider grid of `make events` (doc/events.txt, run on 8f0beac) overshoots in 17 of its 54 sags:
 every sag to 3.2 V, which leaves the regulator in dropout without a reset, peaks at 3.42 to 3.71 V
 when VIN is recharged in 0.2 or 0.5 us, and so do five of the six light-range sags to 3.35 V. The
-light wake-up at ss, 125 C, 3.8 V with low resistance and capacitance takes 6.78 us. The
 power-good pair's well on VIN, which keeps its tail from pushing charge into the divider on the
 wake-up ramp, couples VIN into FB: PSRR at 100 kHz is 34.1 dB, where it was 41.6 dB. The
 supervisor's bias core has a zero-current DC solution with its start-up spent, which the
@@ -127,6 +126,7 @@ Other targets, outside CI:
 | `make plots` | seven benches at tt (dropout at ss_cold) and the datasheet's curves (needs matplotlib) |
 | `make layout_plots` | the layout pictures (needs the klayout Python module) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.txt |
+| `make wake_light_grid` | the light wake-up at 10 uA, 100 uA and 1 mA at 3.8 and 5.5 V and -40 and 125 C, at the three corners and two crossings, into doc/wake_light_grid.txt |
 | `make events` | the sag bench over sags to 3.0, 3.2 and 3.35 V, recharges in 0.2, 0.5 and 10 us and both ranges, and EN before VIN with 0.2 and 0.5 us edges, at the three corners, into doc/events.txt |
 
 The real-number model, rtl/insera_ldo_model.sv, is compiled with rtl/insera_seq.sv. The datasheet
@@ -138,4 +138,5 @@ gives its ports, its parameters and its agreement with the transistors.
 - `doc/design_review.rst`: the faults that the plan's reviews found, their fixes and the rows that cover them.
 - `doc/design_notes.md`: the failures met while designing, with cause and fix.
 - `doc/crossings.txt`: the last `make crossings` run, misses included.
+- `doc/wake_light_grid.txt`: the last `make wake_light_grid` run, misses included.
 - `doc/events.txt`: the last `make events` run, misses included.

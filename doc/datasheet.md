@@ -3,14 +3,12 @@
 Insera is a 3.3 V linear regulator for the floating high-side supply of a half-bridge gate driver.
 It runs from the bootstrap capacitor, between VIN and the switch node VSS, and supplies the
 high-side driver and its 2 nF of decoupling. In shutdown it draws leakage only and holds its
-output at VSS. When EN rises it reaches a regulated output (within 2 %) in 1.34 to 2.29 us in either
-load range at the three corners, 1.37 to 1.96 us at the six crossings run (heavy at each crossing's
-own input and temperature, light at 125 C and 3.8 V) but one, and at most 2.51 us over 30 mismatch
-samples of the heavy range at ss_cold (the corners from the clean-clone CI run of 55bf0e0, the
-crossings from signoff sim wake and wake_light with the crossings' corners, the samples from signoff
-sim wake --samples 30, on the same circuit), so the driver is ready before its first edge. The one
-case fails: a light-range wake-up at 10 uA at ss, 125 C, 3.8 V with low resistance and capacitance takes
-6.78 us (see Limits of this release).
+output at VSS. When EN rises it reaches a regulated output (within 2 %) in 1.37 to 2.29 us in either
+load range at the three corners, with a mean + 3 sigma of 2.62 us over 30 mismatch samples of the
+heavy range at ss_cold, the slowest 2.51 us (both from the clean-clone CI run of 3388745), and in the light
+range at 10 uA, 100 uA and 1 mA in 1.25 to 2.42 us over 3.8 and 5.5 V, -40 and 125 C, at the three
+corners and the crossings ss_rc_low and ff_rc_high (make wake_light_grid on 3388745, 60 cases), so
+the driver is ready before its first edge.
 
 The pass device is a g5v0d10v5 PMOS of 2000 um at L 0.5 um in five binary-weighted segments
 (125, 125, 250, 500 and 1000 um). The light range uses the first segment and lower amplifier
@@ -192,14 +190,14 @@ The supervisor, the window comparator with its clamp, the soft start, C1 on VIN,
 input pair in its own well, the keepers of the comparator tails, the bias core in four-unit groups,
 the stiffer soft start, the follower split with the range and the power-good pair's well on VIN
 changed the circuit after the table above was made. These figures come from `.ci/run` on a clean
-clone of commit 55bf0e0, with the amplifier, buffer, compensation capacitor and divider extracted.
+clone of commit 3388745, with the amplifier, buffer, compensation capacitor and divider extracted.
 
 | Parameter | Conditions | tt | Worst | Limit | Bench |
 |---|---|---|---|---|---|
 | Wake-up time | EN to within 2 %, heavy, 1 mA | 1.64 us | 2.29 us (ss_cold) | at most 3.0 us | wake |
-| Wake-up time | heavy, 1 mA, mean + 3 sigma of 30 mismatch samples | | 2.62 us (ss_cold; the samples 2.05 to 2.51 us in signoff sim wake --samples 30) | at most 3.0 us | wake |
-| Wake-up time | light, 10 uA | 1.63 us | 2.26 us (ss_cold) | at most 3.0 us | wake_light, run by the model bench |
-| Wake-up time | light, 10 uA, 125 C, 3.8 V | 1.65 us | 1.65 us (tt) | at most 3.0 us | wake_light |
+| Wake-up time | heavy, 1 mA, mean + 3 sigma of 30 mismatch samples | | 2.62 us (ss_cold; the samples 2.05 to 2.51 us) | at most 3.0 us | wake |
+| Wake-up time | light, 10 uA | 1.63 us | 2.27 us (ss_cold) | at most 3.0 us | wake_light, run by the model bench |
+| Wake-up time | light, 10 uA, 125 C, 3.8 V | 1.67 us | 1.67 us (tt) | at most 3.0 us | wake_light |
 | Wake-up time | from 2.5 V and 3.0 V, heavy, 1 mA | 1.58 us | 2.01 us (ss_cold) | at most 3.0 us | wake_precharged |
 | Wake-up peak | from 2.5 V and 3.0 V, heavy, 1 mA | 3.314 V | 3.314 V (ss_cold) | at most 3.40 V | wake_precharged |
 | Hand-over excursion | either way, 10 uA, 300 uA, 1 mA, from a settled output, controls driven as the sequencer drives them | 35.0 mV | 37.2 mV (ss_cold, to light at 1 mA) | at most 50 mV | handover |
@@ -220,7 +218,7 @@ clone of commit 55bf0e0, with the amplifier, buffer, compensation capacitor and 
 | Supervisor current | BIAS_EN low | 52 nA (ff_hot) | at most 100 nA | sup_check |
 | VDD18 check | falling, rising, rising delay | 1.36 to 1.38 V, 1.51 to 1.54 V, 0.67 to 1.01 us | | sup_check, three corners |
 | Output peak, EN before VIN | 0.2 us edge, heavy, 1 mA | 3.315 V (tt), 3.315 V (ss_cold), 3.313 V (ff_hot) | at most 3.40 V | en_before_vin |
-| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.343 to 3.351 V (tt), 3.315 V (ss_cold), 3.360 to 3.369 V (ff_hot) | at most 3.40 V | sag |
+| Output peak, sag | 3.0 and 3.35 V, 0.2 us recharge, heavy, 1 mA | 3.343 to 3.351 V (tt), 3.315 V (ss_cold), 3.364 to 3.373 V (ff_hot) | at most 3.40 V | sag |
 | PG faults | EN before VIN, sags, VREF open, VREF ramp | 0 | 0 | en_before_vin, sag, vref_open, vref_ramp |
 | Output peak, VDD18 dip | 0.9 V for 0.5 us, 10 mA | 3.299 V (tt), 3.297 V (ss_cold), 3.296 V (ff_hot); 3.294 to 3.296 V after the wake-up | at most 3.40 V | vdd18_dip |
 | Input current, VDD18 lost | 45 to 50 us after VDD18 fails, EN high | 0.02 uA (tt), 0.23 uA (ff_hot) | at most 2 uA | vdd18_lost |
@@ -355,16 +353,15 @@ from an output pre-charged to 3.0 V.
 
 | Corner | Heavy wake-up, model / transistors | Light wake-up, model / transistors | Peak from 3.0 V, model against transistors |
 |---|---|---|---|
-| tt | 1.516 / 1.643 us (7.70 %) | 1.506 / 1.628 us (7.51 %) | -12.4 mV |
-| ss_cold | 2.164 / 2.290 us (5.51 %) | 2.157 / 2.265 us (4.76 %) | -12.1 mV |
-| ff_hot | 1.369 / 1.382 us (0.93 %) | 1.391 / 1.341 us (3.77 %) | -11.6 mV |
+| tt | 1.517 / 1.643 us (7.69 %) | 1.505 / 1.633 us (7.82 %) | -12.1 mV |
+| ss_cold | 2.164 / 2.290 us (5.50 %) | 2.158 / 2.275 us (5.16 %) | -11.9 mV |
+| ff_hot | 1.369 / 1.382 us (0.91 %) | 1.383 / 1.369 us (1.08 %) | -11.2 mV |
 
 The limits are 15 % for both wake-ups and 50 mV for the peak. The figures come from the model
-bench in the clean-clone CI run of 55bf0e0. The goal of 5 % is not met at tt and, for the heavy
-wake-up, at ss_cold. The light wake-up is decided by its heavy first part, which the model ends
+bench in the clean-clone CI run of 3388745. The goal of 5 % is not met at tt and ss_cold. The light wake-up is decided by its heavy first part, which the model ends
 early by about as much as the heavy wake-up. The model has no charge from the power-good
-comparator's inputs into the divider and no lead of FB on the ramp, and reaches the end of the
-ramp about 0.1 us before the transistors at tt.
+comparator's inputs into the divider and no lead of FB on the ramp, and its heavy wake-up ends
+0.13 us before the transistors' at tt (1.517 against 1.643 us); where the ramps end was not read.
 
 The model does not cover line transients or PSRR, noise, or temperature within a run.
 
@@ -382,15 +379,10 @@ The model does not cover line transients or PSRR, noise, or temperature within a
 - The bottom plate of the heavy part of C1 floats in the light range, so a hand-over to heavy after
   a load step in the light range moves the output by up to about 50 mV at ff_hot (a hand-over
   bench with a history, not kept in the project).
-- A light-range wake-up at 10 uA at ss, 125 C, 3.8 V with low resistance and capacitance takes
-  6.78 us against 3 us (signoff sim wake_light with the crossings' corners): after the hand-over
-  and the preload's release the output peaks at 3.348 V, 1 mV above the 2 % band around the
-  bench's final value, while the light loop pulls the overshoot back at about 6 mV/us. The five
-  other crossings at 125 C and 3.8 V give 1.37 to 1.96 us.
 - PSRR at 100 kHz is 34.1 to 34.4 dB (the stretch row asks 30 dB): the power-good pair's well on
   VIN couples VIN into the PGT tap and so into FB. With the well on the pair's tail it was 41.6 dB
   at ff_hot (CI run of d47a653), but the tail then pushed charge into the divider on the wake-up
-  ramp. A sag to 3.0 V at ff_hot now peaks at 3.369 V (at most 3.40 V).
+  ramp. A sag to 3.0 V at ff_hot now peaks at 3.373 V (at most 3.40 V, CI run of 3388745).
 - The supervisor's VDD18 check works at its thresholds only while the regulator is enabled. With
   EN low its bias-free detector forces the up-shifters low only once VDD18 is below about 0.7 to
   1.0 V, which the up-shifters' own hold devices cover.

@@ -517,11 +517,25 @@ crossings of the specification's ranges (doc/crossings.txt). Every row held exce
   kept.
 - **Heavy configuration at 10 uA.** 12 to 22 deg, as at the three corners (pending).
 - **Light wake-up at ss, 125 C, 3.8 V, res and cap low.** wake_light at the six crossings, each at
-  125 C and 3.8 V (signoff sim with benches/crossings/insera.toml, after the power-good pair's well
-  moved to VIN), gives 1.37 to 1.96 us at five of them and 6.78 us at ss_rc_low. After the
-  hand-over to light the pass gate is left low, and once the preload is released the output rises
-  to 3.348 V; the light amplifier, with a 16 mV error, moves the gate back at about 0.08 V/us, so
-  the output is still falling through the bench's final window (3.281 V) and the peak is 1 mV
-  outside the 2 % band around it. With the pair's well on its tail the same deck gave 1.36 us, the
-  peak 1 mV inside the band: the case is marginal either way. On the pending list, not mended.
+  125 C and 3.8 V, gave 1.37 to 1.96 us at five of them and 6.78 us at ss_rc_low. A copy of that
+  run with the inner nodes saved, run to 40 us, showed the cause. After the hand-over to light the
+  pass gate sat about 0.37 V below its 10 uA level, since the loop was still recovering from the
+  hand-over's 45 mV dip, and then the preload's 0.2 mA left in one step. The output rose to
+  3.348 V, the pass device went off, and the light loop, whose speed falls with the pass current,
+  took about 20 us to settle: the output was down at 3.284 V in the bench's final window (18 to
+  20 us), so the peak lay 1 mV outside the 2 % band around it. A step of the preload is a load
+  release that this loop cannot follow at 10 uA, whatever the margin of one crossing.
+  Fix: the preload fades instead of stepping off. After its hold, a first-order sigma-delta in the
+  sequencer switches it at a duty that loses 1/16 of itself each tick, a time constant of 2 us,
+  and the loop follows the decay. Copies of the same run with the sequencer changed:
+  1. preload held on: the output peaks at 3.333 V after the hand-over (the hand-over's own
+     overshoot) and stays within 3.293 to 3.333 V after it;
+  2. fade by 1/16 a tick: 1.31 us, the same 3.333 V peak, final window 3.300 V against 3.298 V at
+     30 us;
+  3. fade by 1/8 a tick: 1.31 us, final window 3.295 V.
+  The 1/16 fade was kept. During the fade the pulses ripple the output by up to about 12 mV peak to
+  peak, since one tick of 0.2 mA is 12.5 mV on 2 nF. `make wake_light_grid` (doc/wake_light_grid.txt)
+  runs the light wake-up at 10 uA, 100 uA and 1 mA at 3.8 and 5.5 V, -40 and 125 C, with the
+  three corners and the crossings ss_rc_low and ff_rc_high: all 60 cases take 1.25 to 2.42 us, the
+  slowest at ff, -40 C, 3.8 V with high resistance and capacitance (run on 3388745).
 - **Amplifier gain at ff and 5.5 V.** 56.4 dB at 27 C, a stretch row, as at ff_hot (pending).
